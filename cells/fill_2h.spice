@@ -1,0 +1,2 @@
+.subckt fill_2h VGND VNB VPB VPWR
+.ends

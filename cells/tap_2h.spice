@@ -1,0 +1,2 @@
+.subckt tap_2h VGND VPWR
+.ends
