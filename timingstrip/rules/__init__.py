@@ -12,7 +12,7 @@ SECTIONS = {"grid", "layer", "template", "rule", "device"}
 TEMPLATE_KEYS = {
     "site", "site_width", "height", "rail_width", "li1_rail_width", "well_bottom", "well_top",
     "well_overhang", "track_x0", "track_y0", "track_pitch_x", "track_pitch_y", "nfet_bottom",
-    "nfet_top", "implant_split",
+    "nfet_top", "nsdm_top", "psdm_bottom", "slack", "poly_edge", "hvtp_bottom",
 }
 # layers a rule may name that are derived, not drawn
 DERIVED = {"gate", "pfet"}

@@ -1,0 +1,9 @@
+import importlib
+
+CELLS = ["tap_2h", "fill_2h", "decap_2h"]
+
+
+def module(cell):
+    if cell not in CELLS:
+        raise KeyError(f"no generator for {cell}")
+    return importlib.import_module(f"timingstrip.cells.{cell}")

@@ -1,0 +1,51 @@
+import klayout.db as db
+
+DBU = 0.001
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+def snap(value, grid):
+    """The grid point at or below value."""
+    return round(grid * int(value / grid + 1e-6), 6)
+
+
+class Frame:
+    """One double-height cell: its layout, top cell and the rule table it is drawn to."""
+
+    def __init__(self, rules, name, sites):
+        self.rules = rules
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * rules.t("site_width"), 6)
+        self.height = rules.t("height")
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self._index = {}
+
+    def index(self, layer):
+        if layer not in self._index:
+            number, datatype = self.rules.layer(layer)
+            self._index[layer] = self.layout.layer(number, datatype)
+        return self._index[layer]
+
+    def rect(self, layer, x1, y1, x2, y2, mirror=False):
+        if mirror:
+            y1, y2 = self.height - y2, self.height - y1
+        box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.cell.shapes(self.index(layer)).insert(box)
+        return box
+
+    def halves(self, layer, x1, y1, x2, y2):
+        """Draw a shape of the lower half and its mirror in the upper half."""
+        self.rect(layer, x1, y1, x2, y2)
+        self.rect(layer, x1, y1, x2, y2, mirror=True)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def write(self, path):
+        self.layout.write(str(path))
