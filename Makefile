@@ -1,0 +1,40 @@
+# python3 must be 3.11 or newer; the venv keeps the project's packages apart from the system's
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/timingstrip.toml
+
+.PHONY: all setup gds extract lef signoff test clean
+
+# run a step and print its wall time
+define timed
+	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+all: signoff
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+gds: setup
+	$(call timed,gds,$(PYTHON) -m timingstrip gds --out build/gds)
+
+extract: gds
+	$(call timed,extract,signoff extract $(CONFIG))
+
+lef: gds
+	$(call timed,lef,$(PYTHON) -m timingstrip lef --gds build/gds --out build/lef)
+
+signoff: gds lef extract
+	$(call timed,signoff,signoff run $(CONFIG))
+
+test: setup
+	$(call timed,pytest,$(PYTHON) -m pytest -q)
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

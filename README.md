@@ -1,0 +1,38 @@
+# timingstrip
+
+timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. The row cells `tap_2h`, `fill_2h` and `decap_2h` are built so far. What is not built yet is listed in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine, from the project root:
+
+| command | what it does |
+|---|---|
+| `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts and runs `signoff run signoff/timingstrip.toml` |
+| `make test` | the same set-up, then the pytest suites, then the whole chain of `make` |
+
+`.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), LEF, abutment beside kit cells, extraction, benches and specification rows. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed has a row in `signoff/pending` |
+| KLayout 0.30 (`klayout` on PATH and the `klayout` Python package) | drawing, and the project's own deck `rules/sky130_extra.drc` for the rules that the kit's deck lacks |
+| ngspice 45 | device checks and benches |
+| Magic and Netgen | run by `signoff` |
+| the sky130A kit under `$PDK_ROOT` | models, the kit's DRC deck, technology LEF and the kit cells used beside the library's own |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `timingstrip/rules/sky130.toml` | rule table: layers, template values, layout rules by the kit's rule names with the deck that checks each, device size limits |
+| `timingstrip/` | rule loader, schematic reader, drawing frame, template, one module per cell in `timingstrip/cells/`, LEF writer, rail-order check |
+| `cells/CELL.spice` | schematics, ports in the LEF's pin order |
+| `lef/CELL.lef` | committed abstracts, equal to the rebuilt ones |
+| `rules/` | the project's KLayout deck |
+| `benches/` | ngspice benches of the specification rows |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere) |
+| `doc/` | cell descriptions and the design review table |
