@@ -1,10 +1,5 @@
-# sky130 layout rules that sky130A_mr.drc leaves out or reports under another name
-#
-#   klayout -b -r rules/sky130_extra.drc -rd input=CELL.gds -rd report=CELL.lyrdb [-rd top_cell=NAME]
-#
-# Every category is named after the rule in the SkyWater periphery rules. Values are those
-# for standard cells (inside areaid.sc) and are written out here rather than read from
-# rules/sky130.toml, so the rule-table test can catch a table that drifts from the deck.
+# values are written out here, not read from the rule table, so that the rule-table test
+# catches a table that drifts from the deck
 
 if !$input || !$report
   raise "sky130_extra.drc needs -rd input=GDS and -rd report=FILE"
@@ -42,12 +37,19 @@ licon_tap = licon.interacting(tap)
 licon_difftap = licon.interacting(difftap)
 licon_poly = licon.interacting(poly).not_interacting(difftap)
 
-# flags an inner shape whose enclosure is short on two adjacent sides, which leaves
-# neither pair of opposite sides at the value
+# flags an inner shape that is short of the value on two adjacent sides, so that
+# neither pair of opposite sides holds it
 def short_on_adjacent_sides(outer, inner, value)
   short_edges = outer.enclosing(inner, value, projection).second_edges
   corners = short_edges.width(angle_limit(100.0), 1.dbu)
   inner.interacting(corners.polygons(1.dbu))
+end
+
+# edges where diff butts tap are left out, because the implant edge may lie on them
+def implant_enclosure(implant, active, butting, value)
+  covered = active.overlapping(implant)
+  short = implant.edges.enclosing(covered.edges.not(butting.edges), value, euclidian)
+  short.polygons(1.dbu) + covered.not(implant)
 end
 
 def square_cut(layer, size)
@@ -55,7 +57,7 @@ def square_cut(layer, size)
 end
 
 # poly
-# field poly edges on the gate outline are removed first, because they touch diff at zero distance
+# field poly edges on the gate outline touch diff at zero distance, so they are removed first
 field_poly_edges = poly.not(diff).edges.not(gate.edges)
 field_poly_edges.separation(diff.edges, 0.075, projection).output("poly.4", "poly.4 : min. spacing of field poly to diff : 0.075um")
 
@@ -65,54 +67,78 @@ diff.edges.enclosing(gate_source_drain, 0.25, projection).output("poly.7", "poly
 poly.edges.enclosing(gate_ends, 0.13, projection).output("poly.8", "poly.8 : min. extension of poly beyond diff : 0.13um")
 
 # diffusion and tap
-diff.width(0.15, euclidian).output("difftap.1", "difftap.1 : min. diff or tap width : 0.15um")
-tap.width(0.15, euclidian).output("difftap.1", "difftap.1 : min. diff or tap width : 0.15um")
+about = "difftap.1 : min. diff or tap width : 0.15um"
+diff.width(0.15, euclidian).output("difftap.1", about)
+tap.width(0.15, euclidian).output("difftap.1", about)
 
-nwell.enclosing(pdiff, 0.18, euclidian).output("difftap.8", "difftap.8 : min. nwell enclosure of p+ diff : 0.18um")
-pdiff.not(nwell).output("difftap.8", "difftap.8 : p+ diff outside nwell")
+about = "difftap.8 : min. nwell enclosure of p+ diff : 0.18um"
+nwell.enclosing(pdiff, 0.18, euclidian).output("difftap.8", about)
+pdiff.not(nwell).output("difftap.8", about)
 
-ndiff.separation(nwell, 0.34, euclidian).output("difftap.9", "difftap.9 : min. spacing of n+ diff to nwell : 0.34um")
-ndiff.and(nwell).output("difftap.9", "difftap.9 : n+ diff inside nwell")
+about = "difftap.9 : min. spacing of n+ diff to nwell : 0.34um"
+ndiff.separation(nwell, 0.34, euclidian).output("difftap.9", about)
+ndiff.and(nwell).output("difftap.9", about)
 
-nwell.enclosing(ntap, 0.18, euclidian).output("difftap.10", "difftap.10 : min. nwell enclosure of n+ tap : 0.18um")
-ntap.not(nwell).output("difftap.10", "difftap.10 : n+ tap outside nwell")
+about = "difftap.10 : min. nwell enclosure of n+ tap : 0.18um"
+nwell.enclosing(ntap, 0.18, euclidian).output("difftap.10", about)
+ntap.not(nwell).output("difftap.10", about)
 
-ptap.separation(nwell, 0.13, euclidian).output("difftap.11", "difftap.11 : min. spacing of p+ tap to nwell : 0.13um")
-ptap.and(nwell).output("difftap.11", "difftap.11 : p+ tap inside nwell")
+about = "difftap.11 : min. spacing of p+ tap to nwell : 0.13um"
+ptap.separation(nwell, 0.13, euclidian).output("difftap.11", about)
+ptap.and(nwell).output("difftap.11", about)
 
 # implants
 nsdm.width(0.38, euclidian).output("nsdm.1", "nsdm.1 : min. nsdm width : 0.38um")
 psdm.width(0.38, euclidian).output("psdm.1", "psdm.1 : min. psdm width : 0.38um")
+nsdm.space(0.38, euclidian).output("nsd.2", "nsd.2 : min. nsdm spacing : 0.38um")
+psdm.space(0.38, euclidian).output("psd.2", "psd.2 : min. psdm spacing : 0.38um")
 
-pfet.not(hvtp).interacting(hvtp).output("hvtp.4", "hvtp.4 : pfet straddles or touches hvtp")
-hvtp.separation(pfet, 0.18, euclidian).output("hvtp.4", "hvtp.4 : min. spacing of hvtp to pfet : 0.18um")
+implant_enclosure(nsdm, diff, tap, 0.125).output("nsd.5a", "nsd.5a : min. nsdm enclosure of diff, butting edges aside : 0.125um")
+implant_enclosure(psdm, diff, tap, 0.125).output("psd.5a", "psd.5a : min. psdm enclosure of diff, butting edges aside : 0.125um")
+implant_enclosure(nsdm, tap, diff, 0.125).output("nsd.5b", "nsd.5b : min. nsdm enclosure of tap, butting edges aside : 0.125um")
+implant_enclosure(psdm, tap, diff, 0.125).output("psd.5b", "psd.5b : min. psdm enclosure of tap, butting edges aside : 0.125um")
+
+about = "hvtp.4 : min. spacing of hvtp to pfet : 0.18um"
+hvtp.separation(pfet, 0.18, euclidian).output("hvtp.4", about)
+pfet.not(hvtp).interacting(hvtp).output("hvtp.4", about)
 
 # licon
 square_cut(licon, 0.17).output("licon.1", "licon.1 : licon must be a 0.17um square")
 
-diff.enclosing(licon_diff, 0.04, euclidian).output("licon.5a", "licon.5a : min. diff enclosure of licon : 0.04um")
-licon_diff.not(diff).not(tap).output("licon.5a", "licon.5a : licon on diff not inside diff")
+about = "licon.5a : min. diff enclosure of licon : 0.04um"
+diff.enclosing(licon_diff, 0.04, euclidian).output("licon.5a", about)
+licon_diff.not(diff).not(tap).output("licon.5a", about)
+
 short_on_adjacent_sides(diff, licon_diff, 0.06).output("licon.5c", "licon.5c : min. diff enclosure of licon on one of two adjacent sides : 0.06um")
 
-# a tap that abuts diff is measured together with the diff
+# a tap that butts diff is measured together with the diff
 short_on_adjacent_sides(difftap, licon_tap, 0.12).output("licon.7", "licon.7 : min. tap enclosure of licon on one of two adjacent sides : 0.12um")
 
-poly.enclosing(licon_poly, 0.05, euclidian).output("licon.8", "licon.8 : min. poly enclosure of poly licon : 0.05um")
-licon_poly.not(poly).output("licon.8", "licon.8 : poly licon not inside poly")
+about = "licon.8 : min. poly enclosure of poly licon : 0.05um"
+poly.enclosing(licon_poly, 0.05, euclidian).output("licon.8", about)
+licon_poly.not(poly).output("licon.8", about)
+
 short_on_adjacent_sides(poly, licon_poly, 0.08).output("licon.8a", "licon.8a : min. poly enclosure of poly licon on one of two adjacent sides : 0.08um")
 
-# licon.11 is 0.05 for every fet inside areaid.sc and 0.055 elsewhere
-licon_difftap.inside(areaid_sc).separation(gate, 0.05, euclidian).output("licon.11", "licon.11 : min. spacing of diff licon to gate inside areaid.sc : 0.05um")
-licon_difftap.not_inside(areaid_sc).separation(gate, 0.055, euclidian).output("licon.11", "licon.11 : min. spacing of diff licon to gate : 0.055um")
-licon_difftap.and(gate).output("licon.11", "licon.11 : diff licon overlaps a gate")
+about = "licon.9 : min. spacing of poly licon to psdm, no overlap : 0.11um"
+licon_poly.separation(psdm, 0.11, euclidian).output("licon.9", about)
+licon_poly.and(psdm).output("licon.9", about)
+
+# 0.05 holds for every fet inside areaid.sc, 0.055 elsewhere
+about = "licon.11 : min. spacing of diff licon to gate : 0.05um inside areaid.sc, 0.055um elsewhere"
+licon_difftap.inside(areaid_sc).separation(gate, 0.05, euclidian).output("licon.11", about)
+licon_difftap.not_inside(areaid_sc).separation(gate, 0.055, euclidian).output("licon.11", about)
+licon_difftap.and(gate).output("licon.11", about)
 
 licon_poly.separation(difftap, 0.19, euclidian).output("licon.14", "licon.14 : min. spacing of poly licon to diff or tap : 0.19um")
 
-npc.enclosing(licon_poly, 0.1, euclidian).output("licon.15", "licon.15 : min. npc enclosure of poly licon : 0.1um")
-licon_poly.not(npc).output("licon.15", "licon.15 : poly licon not inside npc")
+about = "licon.15 : min. npc enclosure of poly licon : 0.1um"
+npc.enclosing(licon_poly, 0.1, euclidian).output("licon.15", about)
+licon_poly.not(npc).output("licon.15", about)
 
 # mcon and metal 1
 square_cut(mcon, 0.17).output("ct.1", "ct.1 : mcon must be a 0.17um square")
 
-met1.enclosing(mcon, 0.03, euclidian).output("m1.4", "m1.4 : min. met1 enclosure of mcon : 0.03um")
-mcon.not(met1).output("m1.4", "m1.4 : mcon not inside met1")
+about = "m1.4 : min. met1 enclosure of mcon : 0.03um"
+met1.enclosing(mcon, 0.03, euclidian).output("m1.4", about)
+mcon.not(met1).output("m1.4", about)

@@ -150,7 +150,8 @@ def load(path=TABLE):
         if not isinstance(context, list) or any(c not in layers for c in context):
             raise RuleError(f"{where}: bad context {context!r}")
         value = _number(f"{where}.value", entry["value"])
-        if abs(round(value / grid) * grid - value) > 1e-9:
+        # an area in um2 has no grid
+        if entry["kind"] != "area" and abs(round(value / grid) * grid - value) > 1e-9:
             raise RuleError(f"{where}: {value} is off the {grid} grid")
         table.rules[name] = Rule(name, entry["layer"], entry["kind"], value, entry["deck"],
                                  entry.get("other"), tuple(context))
