@@ -7,6 +7,19 @@ def nm(value):
     return int(round(value / DBU))
 
 
+def read_cell(path, name, error=ValueError):
+    """Layout and top cell of one GDS, raising error when either is missing or unreadable."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: {problem}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise error(f"{path}: no cell {name}")
+    return layout, cell
+
+
 def snap(value, grid):
     """The grid point at or below value."""
     return round(grid * int(value / grid + 1e-6), 6)

@@ -1,5 +1,7 @@
 import klayout.db as db
 
+from timingstrip.draw import read_cell
+
 SUPPLIES = {
     "VGND": ("GROUND", "met1"),
     "VPWR": ("POWER", "met1"),
@@ -53,14 +55,7 @@ def _labels(layout, cell, rules, layer):
 
 def write(rules, gds, name, lef_class, ports):
     """LEF abstract of one cell from its GDS, with pins in the schematic's port order."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{gds}: no cell {name}")
+    layout, cell = read_cell(gds, name, LefError)
     dbu = layout.dbu
     outline = _region(layout, cell, rules, "areaid_sc").bbox()
     if outline.empty() or outline.left != 0 or outline.bottom != 0:

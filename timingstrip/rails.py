@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from timingstrip.draw import read_cell
 from timingstrip.template import rail_levels
 
 
@@ -26,14 +27,7 @@ def check_gds(path, cell_name, rules):
     path = Path(path)
     if not path.is_file():
         raise RailError(f"{path}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RailError(f"{path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RailError(f"{path}: no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, RailError)
     dbu = layout.dbu
 
     def index(name):
