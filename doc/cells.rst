@@ -1,0 +1,81 @@
+Cells
+=====
+
+Every cell is double height on the kit's ``unithddbl`` site (0.46 x 5.44 um). VGND runs on met1 along both outer edges and VPWR along the middle, each rail 0.48 um wide with li1 and mcon under it. One n-well band covers y = 1.305 to 4.135 um, as two abutted hd rows draw it when the upper one is flipped. The nfets sit near the outer rails and the pfets in the middle band. Cells are tapless, so a row needs ``tap_2h`` within the kit's tap distance of every cell. Because VGND is on both outer edges in either orientation, a cell is legal only on an even pair of hd rows.
+
+Implant edges are shared by all cells so that neighbours line up. nsdm stops at y = 1.015 um and psdm starts at 1.355 um or above, mirrored in the upper half, as in the kit's cells.
+
+Row cells
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - contents
+   * - ``tap_2h``
+     - 1
+     - a p-tap under each VGND rail and one n-tap across the middle of the n-well band, tied to VPWR
+   * - ``fill_2h``
+     - 1
+     - rails, n-well and markers only
+   * - ``decap_2h``
+     - 6
+     - two nfet_01v8 gate capacitors (0.65 x 1 um, gate on VPWR) and two pfet_01v8_hvt gate capacitors (1 x 1 um, gate on VGND)
+
+``tap_2h`` has the ports VGND and VPWR. ``fill_2h`` and ``decap_2h`` also carry VNB (substrate) and VPB (n-well) as body pins, as the kit's cells do.
+
+In ``decap_2h`` the two pfets share one poly gate, which runs across the middle rail. Each nfet gate is contacted on the right and joined to VPWR through li1. The pfet gate is contacted on the left in each half and joined to VGND. All poly contacts of a half lie in one npc band across the cell, because the kit's cells draw npc that way and a shorter piece fails npc spacing beside them. The ``decap`` bench (``benches/decap.sp``) gives the small-signal capacitance between the rails at VDD from an AC run at 1 MHz, and the magnitude of the DC supply current. The figures below come from ``signoff run signoff/timingstrip.toml --only spec`` on the extracted netlist, run on 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_1v80
+     - ss_125C_1v60
+     - limit
+   * - capacitance (fF)
+     - 29.06
+     - 28.55
+     - at least 23
+   * - leakage (nA)
+     - 6.9e-9
+     - 2.1e-8
+     - at most 0.01
+
+The gate area alone gives 27.15 fF with the oxide thickness of the kit's model cards (4.148 nm for nfet_01v8, 4.23 nm for pfet_01v8_hvt), and ``tests/test_decap.py`` requires the bench on the schematic to lie within 20 % of that. The extracted figure is higher by the wiring capacitance. The kit's 1.8 V models carry no gate tunnelling current and every junction of the cell sits at zero bias, so the leakage figure is simulator residue. The n-well to substrate diode is not in the extracted netlist. The leakage row therefore catches a conducting path through the cell's devices, and ``tests/test_decap.py`` shows that a decap with one nfet wired across the rails exceeds it.
+
+Planned cells
+-------------
+
+The cells below are not drawn yet. Each has a row in ``signoff/pending``. The rules listed with them come from a second reading of the plan and bind the design when it is built.
+
+shd_buf_x8
+~~~~~~~~~~
+
+A non-inverting three-stage split-path buffer after Secareanu and Friedman, "Low Power Digital CMOS Buffer Systems for Driving Highly Capacitive Interconnect Lines", section II. The rising path is p1, n2, p3 and the falling path n1, p2, n3. Y is held between edges by a weak static path from A, so Y equals A at DC and at power-up.
+
+- The cell must be no slower than the speed-optimal tapered chain at the design load of 0.25 pF. A logical-effort estimate says that an x8 final stage is about 20 % slower than the chain of 1, 3.2, 10.5 and 34, so the final stage is sized from that row, not from its name. The row is the delay ratio of the SHD to the tapered chain, with a maximum of 1.0 at every corner.
+- min_pulse_width on A, high and low, is the larger of the shortest width that gives a full Y pulse and the nulling time, so that no edge arrives while the opposite final driver is still on. The crowbar limit and a delay limit are applied at that width.
+
+hdr_rcv_x2
+~~~~~~~~~~
+
+A non-inverting receiver with hysteresis, after section II of the same reference.
+
+- The arming latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, at every corner. Otherwise a slow edge that lingers between the two levels pulls Y the wrong way and back.
+- ``hdr_dc`` fails unless Y changes exactly once on each slow ramp.
+
+edff_x1
+~~~~~~~
+
+An error-detecting flip-flop: a master-slave flop on CLK, a shadow latch transparent while CLKS is high, and ERR as their exclusive OR.
+
+- D must be stable from setup before the rising edge of CLK until hold after the falling edge of CLKS of the same cycle. Data launched by the same CLK edge that reaches D before CLKS falls otherwise raises a false ERR. The block's SDC checks hold at that same-cycle CLKS edge, and ``edff_early`` also applies a next-data edge after the CLK edge.
+- W, plus the settling time of ERR and the reader's setup time, must be less than the low time of CLK. Otherwise ERR is valid only after the next rising edge of CLK, when Q and the shadow already agree. The datasheet states this bound and the block's SDC checks it.
+
+lineload_x1
+~~~~~~~~~~~
+
+A capacitive line load of nfet and pfet gate capacitors with their sources and drains on the rails, with its own bench in place of logic and arcs.

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of the library was read twice before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second reading found five more cases, which were not simulated. Each row names the test or run that covers the finding once the part exists. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The SHD output is undefined at DC and at power-up when a cross-coupled keeper holds it.
+     - high
+     - Y is held by a weak static path from A, so Y equals A at DC.
+     - Not built yet. ``shd_dc`` rows from ``.op`` at both CI corners, the ring from a cold ``.op`` and the chain launched five times.
+   * - 2
+     - Device sizes at the stated limits have no model: nfet_01v8 at W = 0.36 um at every corner, pfet_01v8_hvt 0.42 x 0.5 and 0.42 x 0.6 um at ss.
+     - high
+     - The rule table holds device entries: the least nfet W is 0.42 um, and long-channel pfet_01v8_hvt sizes are allowed only from a list.
+     - ``tests/test_devices.py``: one ``.op`` of every size in ``cells/*.spice`` at tt, ss and ff, and the two sizes that must fail.
+   * - 3
+     - An SHD scaled from buf_8 cannot be same-speed.
+     - high
+     - The tapered equivalent is the speed-optimal chain for 0.25 pF (1, 3.2, 10.5, 34), and x8 names the final stage.
+     - Not built yet. ``shd_stage`` with the taper bench at the same load.
+   * - 4
+     - Characterisation with one ngspice process per point breaks the CI budget.
+     - high
+     - One process per cell, arc or constraint and corner, with points stepped by ``alter``.
+     - Not built yet. The characteriser comes with the Liberty views. ``.ci/run`` already prints the wall time of each stage.
+   * - 5
+     - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
+     - high
+     - ``hdr_dc`` runs at -40, 27 and 125 C in CI, and VM- is stated per corner.
+     - Not built yet. The locked rows ``hdr_vm_rise`` and ``hdr_hysteresis`` carry the three temperatures.
+   * - 6
+     - The HDR sizing swap moves only one threshold.
+     - medium
+     - One complementary steering gate, so that pull-up and pull-down never conduct together.
+     - Not built yet. A ``[[fault]]`` on the hysteresis row and the QU and QD rows.
+   * - 7
+     - The clock swap escapes the detection bench.
+     - medium
+     - Late data edges at W/2 and at Th + W/2, with W shorter than Th.
+     - Not built yet. ``edff_detect`` on clean and patched copies.
+   * - 8
+     - A fault entry passes when its row fails at any corner, so the slow-shadow fault could also fail tt unnoticed.
+     - medium
+     - A project test reads the fault run and requires tt to pass and ss to fail.
+     - Not built yet.
+   * - 9
+     - min_pulse_width on A is not a point where the cell fails.
+     - medium
+     - Liberty states the shortest A pulse that still gives a full Y pulse, and the nulling time becomes a crowbar row.
+     - Not built yet. ``signoff run --only arcs`` on shd_buf_x8.
+   * - 10
+     - The ring's edge spacing can be shorter than the SHD's drive window.
+     - medium
+     - The drive window covers Y's swing at the largest table load, or ends on Y itself.
+     - Not built yet. The ``ring`` bench at every corner.
+   * - 11
+     - The rule table cannot be tested on the kit's KLayout deck alone, which reports nothing without ``feol`` and ``beol`` and lacks difftap.8, difftap.9, poly.7, poly.8, licon.5c and hvtp.4.
+     - medium
+     - Each entry names its deck, and ``rules/sky130_extra.drc`` holds the rules the kit's deck lacks.
+     - ``tests/test_rule_table.py``: one shape 0.005 um under each value and one at it, each deck run once, and a copy of the table with one value lowered that must fail.
+   * - 12
+     - The HDR tables meet slews and delay signs beyond the plan.
+     - medium
+     - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
+     - Not built yet.
+   * - 13
+     - A node cut by a fault floats to a voltage that the solver chooses.
+     - medium
+     - The fault patch ties the cut end to a rail.
+     - Not built yet. The nulling-chain fault run at both CI corners.
+   * - B1
+     - Timing-driven global placement removes double-height buffers.
+     - block
+     - ``GPL_TIMING_DRIVEN = 0``.
+     - Not built yet. The routed block.
+   * - B2
+     - pdngen puts VPWR on the top edge of every ``unithddbl`` row, a short that detailed routing does not report.
+     - block
+     - ``PRE_PDN_TCL`` drops the double rows and ``POST_PDN_TCL`` restores them.
+     - Not built yet. A project test on the final DEF requires the rails to alternate VGND and VPWR every 2.72 um.
+   * - R1
+     - signoff accepts a double-height cell whose rails are swapped consistently in GDS and LEF.
+     - medium
+     - The project checks the rail order itself.
+     - ``tests/test_rails.py`` on every built GDS, every built and committed LEF, and swapped copies that must fail.
+
+Second reading
+--------------
+
+These cases were found by reading the plan, and none was simulated. Each holds for the plan as written, because no row of the plan catches it. The parts are not built yet, so each rule is written into the cell's description in ``cells.rst`` and each case has a ``review:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - case
+     - rule for the design
+   * - S1
+     - An x8 final stage is about 20 % slower than the tapered chain at 0.25 pF, and no row requires same speed.
+     - A row for the ratio of SHD delay to tapered-chain delay at the design load, maximum 1.0 at every corner, with the final stage sized to meet it.
+   * - S2
+     - The HDR output can drop out on a slow edge when the arming latch and the steering gate read QD at different levels.
+     - The latch sets above the steering level for VM- and resets below the one for VM+, and ``hdr_dc`` requires exactly one change of Y per ramp.
+   * - S3
+     - min_pulse_width can allow an edge while the opposite final driver is still on, with crowbar charge far over the limit.
+     - min_pulse_width is the larger of the full-swing width and the nulling time, with the crowbar and delay limits applied at that width.
+   * - S4
+     - Correct next-cycle data reaching D before CLKS falls raises a false ERR, and default timing checks pair the wrong edges.
+     - D is held until hold after the same-cycle CLKS fall, the SDC checks that hold, and ``edff_early`` adds a next-data edge.
+   * - S5
+     - W < Th does not keep ERR valid before the next CLK edge, so an error can be lost.
+     - W plus ERR settling and the reader's setup must be below the CLK low time, stated in the datasheet and checked in the block's SDC.

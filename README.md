@@ -36,3 +36,15 @@ On a fresh machine, from the project root:
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere) |
 | `doc/` | cell descriptions and the design review table |
+
+## Tests
+
+| suite | what it checks |
+|---|---|
+| `tests/test_rule_table.py` | each layout entry of the rule table against its deck: a shape 0.005 um under the value must be flagged and one at the value must not, each deck run once, and a copy of the table with lowered values must fail |
+| `tests/test_rules_loader.py` | the loader refuses unknown keys, a missing file and garbled values |
+| `tests/test_devices.py` | one `.op` of every device size in `cells/*.spice` at tt, ss and ff, and sizes that must fail |
+| `tests/test_rails.py` | VGND on both outer met1 rails and VPWR on the middle one, in every built GDS and every LEF |
+| `tests/test_own_deck.py` | the project's deck finds nothing in any built cell and flags a cell with its nsdm pulled in |
+| `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
+| `tests/test_spice.py` | the ngspice runner and its reading of results |
