@@ -15,9 +15,7 @@ all: signoff
 setup: $(VENV)/ready
 
 $(VENV)/ready: pyproject.toml
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	$(call timed,setup,python3 -m venv $(VENV) && $(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]')
 	touch $@
 
 gds: setup
