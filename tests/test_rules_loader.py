@@ -66,28 +66,13 @@ def test_value_on_the_grid_loads(tmp_path):
     assert table["poly.7"] == 0.255
 
 
-def test_unknown_kind_raises(tmp_path):
-    text = _in_block('[rule."poly.7"]', 'kind = "extension"', 'kind = "overlap"')
-    with pytest.raises(rules.RuleError, match="unknown kind 'overlap'"):
-        rules.load(_copy(tmp_path, text))
-
-
-def test_unknown_deck_raises(tmp_path):
-    text = _in_block('[rule."poly.7"]', 'deck = "own"', 'deck = "nokit"')
-    with pytest.raises(rules.RuleError, match="unknown deck 'nokit'"):
-        rules.load(_copy(tmp_path, text))
-
-
-def test_unknown_layer_and_context_raise(tmp_path):
-    text = _in_block('[rule."poly.7"]', 'other = "poly"', 'other = "poly2"')
-    with pytest.raises(rules.RuleError, match="unknown layer 'poly2'"):
-        rules.load(_copy(tmp_path, text))
-    text = _in_block('[rule."difftap.8"]', 'context = ["psdm"]', 'context = ["pplus"]')
-    with pytest.raises(rules.RuleError, match="bad context"):
-        rules.load(_copy(tmp_path, text))
-
-
-def test_missing_value_raises(tmp_path):
-    text = _in_block('[rule."poly.7"]', "value = 0.25\n", "")
-    with pytest.raises(rules.RuleError, match="rule.poly.7: value missing"):
+@pytest.mark.parametrize("text, message", [
+    (_in_block('[rule."poly.7"]', 'kind = "extension"', 'kind = "overlap"'), "unknown kind 'overlap'"),
+    (_in_block('[rule."poly.7"]', 'deck = "own"', 'deck = "nokit"'), "unknown deck 'nokit'"),
+    (_in_block('[rule."poly.7"]', 'other = "poly"', 'other = "poly2"'), "unknown layer 'poly2'"),
+    (_in_block('[rule."difftap.8"]', 'context = ["psdm"]', 'context = ["pplus"]'), "bad context"),
+    (_in_block('[rule."poly.7"]', "value = 0.25\n", ""), "rule.poly.7: value missing"),
+], ids=["kind", "deck", "layer", "context", "value missing"])
+def test_bad_entry_raises(tmp_path, text, message):
+    with pytest.raises(rules.RuleError, match=re.escape(message)):
         rules.load(_copy(tmp_path, text))
