@@ -158,6 +158,18 @@ def _enclosure(table, rule, left, bottom, right, top):
     return [(rule.layer, outer), (rule.other, inner)]
 
 
+def _area(table, rule, steps):
+    """A strip of the layer's least width, long enough for the area, shortened by steps grid points."""
+    width = _rule_value(table, "width", rule.layer)
+    if width is None:
+        raise RuleTestError(f"{rule.name}: no width rule for {rule.layer!r} to draw its area with")
+    grid = nm(table.grid)
+    area = round(rule.value * 1e6)
+    length = -(-area // nm(width))
+    length = -(-length // grid) * grid + steps * grid
+    return [(rule.layer, box(0, 0, nm(width), length))]
+
+
 def pieces(table, rule):
     v = nm(rule.value)
     u = v - nm(table.grid)
@@ -192,6 +204,8 @@ def pieces(table, rule):
             ("at left-right", False, _enclosure(table, rule, v, side, v, side)),
             ("at bottom-top", False, _enclosure(table, rule, side, v, side, v)),
         ]
+    elif rule.kind == "area":
+        drawn = [("under", True, _area(table, rule, -1)), ("at", False, _area(table, rule, 0))]
     else:
         raise RuleTestError(f"{rule.name}: no test structure for kind {rule.kind!r}")
 

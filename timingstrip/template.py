@@ -1,4 +1,4 @@
-from timingstrip.draw import Frame
+from timingstrip.draw import Frame, snap
 
 VGND = "VGND"
 VPWR = "VPWR"
@@ -43,3 +43,26 @@ def frame(rules, name, sites, body_pins=True):
         cell.rect("pwell_pin", centre - 0.05, -0.05, centre + 0.05, 0.05)
         cell.label("pwell_label", "VNB", centre, 0)
     return cell
+
+
+def track(rules, column, row):
+    """Centre of an hd routing track crossing, in um from the cell origin."""
+    return (round(rules.t("track_x0") + column * rules.t("track_pitch_x"), 6),
+            round(rules.t("track_y0") + row * rules.t("track_pitch_y"), 6))
+
+
+def li1_pin(cell, name, column, row):
+    """A labelled li1 pad of the least width and area, centred on a track crossing."""
+    rules = cell.rules
+    x, y = track(rules, column, row)
+    if not (0 < x < cell.width and 0 < y < cell.height):
+        raise ValueError(f"pin {name}: track ({column}, {row}) lies outside {cell.name}")
+    width = rules["li.1"]
+    grid = rules.grid
+    height = grid * -(-rules["li.6"] / width // grid)
+    half = snap(height / 2, grid)
+    box = (x - width / 2, y - half, x + width / 2, y - half + height)
+    cell.rect("li1", *box)
+    cell.rect("li1_pin", *box)
+    cell.label("li1_label", name, x, y)
+    return box
