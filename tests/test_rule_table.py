@@ -140,9 +140,16 @@ def test_smallest_drawable_value():
         ruletest.pieces(TABLE, rules.Rule(rule.name, rule.layer, rule.kind, 0.005, "own", rule.other))
 
 
-def test_area_entries_are_refused():
-    with pytest.raises(ruletest.RuleTestError, match="kind 'area'"):
-        ruletest.pieces(TABLE, rules.Rule("li.6", "li1", "area", 0.06, "kit"))
+def test_area_strips_bracket_the_value():
+    rule = rules.Rule("li.6", "li1", "area", 0.0561, "kit")
+    (under,), (at,) = [ruletest._area(TABLE, rule, steps) for steps in (-1, 0)]
+    assert under[1].area() < 56100 <= at[1].area()
+    assert at[1].height() - under[1].height() == 5
+
+
+def test_area_without_a_width_rule_is_refused():
+    with pytest.raises(ruletest.RuleTestError, match="no width rule"):
+        ruletest.pieces(TABLE, rules.Rule("tap.area", "tap", "area", 0.07, "kit"))
 
 
 def test_oversized_structure_is_refused():
