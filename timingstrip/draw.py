@@ -20,6 +20,16 @@ def read_cell(path, name, error=ValueError):
     return layout, cell
 
 
+def contacts(start, stop, size, space, grid):
+    """Lower edges of the most contacts of one column that fit between start and stop, on the grid."""
+    count = int((stop - start + space) // (size + space) + 1e-9)
+    if count < 1:
+        raise ValueError(f"no contact fits between {start} and {stop}")
+    used = count * size + (count - 1) * space
+    first = start + grid * int((stop - start - used) / 2 / grid + 1e-9)
+    return [round(first + k * (size + space), 3) for k in range(count)]
+
+
 def snap(value, grid):
     """The grid point at or below value."""
     return round(grid * int(value / grid + 1e-6), 6)

@@ -1,6 +1,5 @@
 from timingstrip import template
-from timingstrip.draw import snap
-from timingstrip.cells.tap_2h import contacts
+from timingstrip.draw import contacts, snap
 
 SITES = 6
 LEF_CLASS = "CORE SPACER"
@@ -93,7 +92,7 @@ def draw(rules, netlist):
     columns = [diff_left + rules["licon.5a"] + slack / 2, gate_right + rules["licon.11"] + slack / 2]
     for x in columns:
         for low, high, rail in ((n_low, n_high, 0.0), (p_low, p_high, height / 2)):
-            rows = contacts(low + rules["licon.5c"], high - rules["licon.5c"], size, rules["licon.2"])
+            rows = contacts(low + rules["licon.5c"], high - rules["licon.5c"], size, rules["licon.2"], rules.grid)
             for y in rows:
                 cell.halves("licon", x, y, x + size, y + size)
             if rail == 0.0:

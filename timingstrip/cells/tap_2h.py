@@ -1,17 +1,8 @@
 from timingstrip import template
+from timingstrip.draw import contacts
 
 SITES = 1
 LEF_CLASS = "CORE WELLTAP"
-
-
-def contacts(start, stop, size, space, grid=0.005):
-    """Lower edges of the most contacts of one column that fit between start and stop, on the grid."""
-    count = int((stop - start + space) // (size + space) + 1e-9)
-    if count < 1:
-        raise ValueError(f"no contact fits between {start} and {stop}")
-    used = count * size + (count - 1) * space
-    first = start + grid * int((stop - start - used) / 2 / grid + 1e-9)
-    return [round(first + k * (size + space), 3) for k in range(count)]
 
 
 def draw(rules, netlist):
@@ -31,7 +22,7 @@ def draw(rules, netlist):
     tap_bottom = rules.t("nfet_bottom") + rules["psd.5b"] - rules.t("slack")
     cell.halves("tap", centre - half, tap_bottom, centre + half, tap_top)
     cell.halves("psdm", 0, tap_bottom - rules["psd.5b"], cell.width, psdm_top)
-    for y in contacts(tap_bottom + rules["licon.7"], tap_top - rules["licon.7"], size, rules["licon.2"]):
+    for y in contacts(tap_bottom + rules["licon.7"], tap_top - rules["licon.7"], size, rules["licon.2"], rules.grid):
         cell.halves("licon", centre - half, y, centre + half, y + size)
     cell.halves("li1", centre - li_half, 0, centre + li_half, tap_top)
 
@@ -43,7 +34,7 @@ def draw(rules, netlist):
     cell.rect("tap", centre - half, well_tap_bottom, centre + half, well_tap_top)
     cell.rect("nsdm", 0, nsdm_bottom, cell.width, height - nsdm_bottom)
     for y in contacts(well_tap_bottom + rules["licon.7"], well_tap_top - rules["licon.7"], size,
-                      rules["licon.2"]):
+                      rules["licon.2"], rules.grid):
         cell.rect("licon", centre - half, y, centre + half, y + size)
     cell.rect("li1", centre - li_half, well_tap_bottom, centre + li_half, well_tap_top)
     return cell
