@@ -5,7 +5,8 @@ import pytest
 from timingstrip import ROOT, netlist, rules, spice
 from timingstrip.spice import Corner
 
-CORNERS = (Corner("tt", 1.80, 27), Corner("ss", 1.60, 125), Corner("ff", 1.95, -40))
+# the CI corners and the fast one, cold
+CORNERS = (*spice.CORNERS.values(), Corner("ff", 1.95, -40))
 WORKERS = 4
 TABLE = rules.load()
 

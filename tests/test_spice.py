@@ -185,3 +185,20 @@ def test_divider(tmp_path, monkeypatch):
     figures = spice.run(deck, TT, tmp_path / "run", expect=["out_v"])
     assert figures == {"out_v": pytest.approx(1.35, abs=1e-6)}
     assert "Compatibility modes selected: hs a" in (tmp_path / "run" / "ngspice.log").read_text()
+
+
+def test_ci_corners_from_the_limits():
+    assert sorted(spice.CORNERS) == ["ss_125C_1v60", "tt_027C_1v80"]
+    assert spice.CORNERS["ss_125C_1v60"] == spice.Corner("ss", 1.6, 125)
+
+
+def test_ci_corners_garbled(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt_027C_1v80"\nprocess = "tt"\nvdd = 1.8\n')
+    with pytest.raises(spice.SpiceError):
+        spice.ci_corners(path)
+    path.write_text('[[corner]]\nname = "tt_027C_1v80"\nprocess = "tt"\nvdd = 1.7\ntemp = 27\n')
+    with pytest.raises(spice.SpiceError, match="is Corner"):
+        spice.ci_corners(path)
+    with pytest.raises(spice.SpiceError):
+        spice.ci_corners(tmp_path / "none.toml")

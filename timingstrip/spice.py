@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,7 +45,20 @@ class Corner:
         return cls(process, float(f"{volts}.{hundredths}"), -float(temp) if minus else float(temp))
 
 
-CORNERS = {c.name: c for c in (Corner("tt", 1.80, 27), Corner("ss", 1.60, 125))}
+def ci_corners(path=ROOT / "signoff" / "timingstrip.limits.toml"):
+    """The CI corners of the locked limits, by name."""
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        found = {e["name"]: Corner(e["process"], float(e["vdd"]), float(e["temp"])) for e in entries}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: cannot read the corners ({error})") from None
+    for name, corner in found.items():
+        if corner.name != name:
+            raise SpiceError(f"{path}: corner {name} is {corner}")
+    return found
+
+
+CORNERS = ci_corners()
 
 
 def schematic(cell):
