@@ -54,10 +54,12 @@ def runs(tmp_path_factory):
         "no_cell": [],
     }
 
+    # folders are made before the threads start, because pytest's temporary root is not thread-safe
+    folders = {name: tmp_path_factory.mktemp(name) for name in jobs}
+
     def one(name):
-        folder = tmp_path_factory.mktemp(name)
         try:
-            return spice.run(bench, TT, folder / "run", cells=jobs[name], expect=["cap_ff", "leak_na"])
+            return spice.run(bench, TT, folders[name] / "run", cells=jobs[name], expect=["cap_ff", "leak_na"])
         except spice.SpiceError as error:
             return error
 

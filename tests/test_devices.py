@@ -50,11 +50,14 @@ def runs(tmp_path_factory):
     corners = {c.process: c for c in CORNERS}
     jobs = sorted({(d, w, l, c.process) for d, w, l in USED + LONG for c in CORNERS} | set(REFUSED))
 
+    # folders are made before the threads start, because pytest's temporary root is not thread-safe
+    folders = {job: tmp_path_factory.mktemp("_".join(f"{part:g}" if isinstance(part, float) else part
+                                                     for part in job)) for job in jobs}
+
     def one(job):
         device, w, l, process = job
-        folder = tmp_path_factory.mktemp(f"{device}_{w:g}_{l:g}_{process}")
         try:
-            return spice.run(deck(device, w, l), corners[process], folder / "run", expect=["id_ua"])
+            return spice.run(deck(device, w, l), corners[process], folders[job] / "run", expect=["id_ua"])
         except spice.SpiceError as error:
             return error
 

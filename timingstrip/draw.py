@@ -20,6 +20,23 @@ def read_cell(path, name, error=ValueError):
     return layout, cell
 
 
+def region(layout, cell, rules, layer):
+    """Every shape of one layer of a cell and its children, empty where the layout lacks the layer."""
+    index = layout.find_layer(*rules.layer(layer))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def labels(layout, cell, rules, layer):
+    """(text, point) of each label on one layer of a cell."""
+    index = layout.find_layer(*rules.layer(layer))
+    if index is None:
+        return []
+    return [(shape.text_string, db.Point(shape.text_pos.x, shape.text_pos.y))
+            for shape in cell.shapes(index).each() if shape.is_text()]
+
+
 def contacts(start, stop, size, space, grid):
     """Lower edges of the most contacts of one column that fit between start and stop, on the grid."""
     count = int((stop - start + space) // (size + space) + 1e-9)

@@ -1,9 +1,7 @@
 import re
 from pathlib import Path
 
-import klayout.db as db
-
-from timingstrip.draw import read_cell
+from timingstrip.draw import labels, read_cell, region
 from timingstrip.template import rail_levels
 
 
@@ -30,19 +28,12 @@ def check_gds(path, cell_name, rules):
     layout, cell = read_cell(path, cell_name, RailError)
     dbu = layout.dbu
 
-    def index(name):
-        found = layout.find_layer(*rules.layer(name))
-        if found is None:
-            raise RailError(f"{path}: no {name} layer")
-        return found
-
-    outline = db.Region(cell.begin_shapes_rec(index("areaid_sc"))).bbox()
-    width = outline.width() * dbu
-    metal = list(db.Region(cell.begin_shapes_rec(index("met1"))).each_merged())
-    labels = []
-    for shape in cell.shapes(index("met1_label")).each():
-        if shape.is_text():
-            labels.append((shape.text_string, shape.text_pos))
+    outline = region(layout, cell, rules, "areaid_sc")
+    if outline.is_empty():
+        raise RailError(f"{path}: no areaid.standardc outline")
+    width = outline.bbox().width() * dbu
+    metal = list(region(layout, cell, rules, "met1").each_merged())
+    texts = labels(layout, cell, rules, "met1_label")
 
     problems = []
     for net, rail in _expected(rules, width):
@@ -51,7 +42,7 @@ def check_gds(path, cell_name, rules):
         if not pieces:
             problems.append(f"{cell_name}: no met1 rail at y = {(rail[1] + rail[3]) / 2:.3f}")
             continue
-        names = {text for text, point in labels if any(p.inside(db.Point(point.x, point.y)) for p in pieces)}
+        names = {text for text, point in texts if any(p.inside(point) for p in pieces)}
         if names != {net}:
             found = ", ".join(sorted(names)) or "no label"
             problems.append(f"{cell_name}: rail at y = {(rail[1] + rail[3]) / 2:.3f} carries {found}, not {net}")

@@ -12,12 +12,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from timingstrip import ROOT
+from timingstrip.draw import DBU, nm
 from timingstrip import rules as rule_table
 
 OWN_DECK = ROOT / "rules" / "sky130_extra.drc"
 KIT_DECK = Path("sky130A") / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
 
-DBU = 0.001
 CUTS = {"licon", "mcon"}
 # size of a shape whose own width is not under test, the least fet width outside areaid.sc
 BODY = 0.42
@@ -67,10 +67,6 @@ class Result:
     @property
     def passed(self):
         return self.under and not self.at
-
-
-def nm(value):
-    return int(round(value / DBU))
 
 
 def box(x1, y1, x2, y2):
@@ -187,13 +183,13 @@ def pieces(table, rule):
             ("at", False, _extension(table, rule, v, v)),
         ]
     elif rule.kind == "enclosure":
-        drawn = [
-            ("under left", True, _enclosure(table, rule, u, v, v, v)),
-            ("under bottom", True, _enclosure(table, rule, v, u, v, v)),
-            ("under right", True, _enclosure(table, rule, v, v, u, v)),
-            ("under top", True, _enclosure(table, rule, v, v, v, u)),
-            ("at", False, _enclosure(table, rule, v, v, v, v)),
-        ]
+        # one side short at a time: left, bottom, right, top
+        drawn = []
+        for side, name in enumerate(("left", "bottom", "right", "top")):
+            margins = [v] * 4
+            margins[side] = u
+            drawn.append((f"under {name}", True, _enclosure(table, rule, *margins)))
+        drawn.append(("at", False, _enclosure(table, rule, v, v, v, v)))
     elif rule.kind == "enclosure_one_side":
         # the other pair of sides gets the full-enclosure rule for the same layers, or zero
         side = nm(_rule_value(table, "enclosure", rule.layer, rule.other, default=0.0))
