@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/timingstrip.toml
 
-.PHONY: all setup gds extract lef signoff study test clean
+.PHONY: all setup gds extract lef lib verilog views signoff study test clean
 
 # run a step and print its wall time
 define timed
@@ -27,7 +27,20 @@ extract: gds
 lef: gds
 	$(call timed,lef,$(PYTHON) -m timingstrip lef --gds build/gds --out build/lef)
 
-signoff: gds lef extract
+# one ngspice process per cell, arc or constraint, and corner, on every core
+lib: extract lef
+	$(call timed,characterisation,$(PYTHON) -m timingstrip lib)
+
+verilog: lib
+	$(call timed,verilog,$(PYTHON) -m timingstrip verilog)
+
+# copies the views just built over the committed ones
+views: lef verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+signoff: gds lef extract lib verilog
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # sizing study of shd_buf_x8 for its description; not part of the sign-off

@@ -250,4 +250,6 @@ The rows on the extracted netlist, from ``signoff sim signoff/timingstrip.toml s
      - at least 0 ns
      - met
 
-The stated minimum pulse width on A is 2.5 ns at both edges. The nulling time (2.23 ns rising at ss) is the larger part of it; the shortest full pulse is about 1 ns at ss. Liberty's min_pulse_width waits for the characteriser.
+The stated minimum pulse width on A is 2.5 ns at both edges. The nulling time (2.23 ns rising at ss) is the larger part of it; the shortest full pulse is about 1 ns at ss.
+
+Liberty's min_pulse_width of A is found for each corner and input slew by the characteriser. It is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF and the nulling time of b1 (high pulse) or b2 (low pulse), rounded up to 10 ps. At the smallest slew this gives 1.39 ns high and 1.14 ns low at tt, and 2.23 ns and 1.80 ns at ss (``make lib`` of 2026-12-20). A pulse that ends before the nulling does turns the other final driver on while the first is still on. With edges 1.56 ns apart at ss, ``shd_stage`` gave 23.7 % crowbar charge and a falling delay of 0.69 ns (``signoff sim`` of 2026-12-20 with ``tpulse=1.56n``), and with edges 0.6 ns apart at tt, 34.9 %. The bench ``shd_mpw`` applies a pulse of the Liberty's width and one 30 % shorter at both CI corners and requires the first to give a full, nulled Y pulse and the second not to.

@@ -25,6 +25,52 @@ def abstracts(args):
         print(f"{name}: {out / (name + '.lef')}")
 
 
+def liberty(args):
+    import time
+
+    from timingstrip import spice
+    from timingstrip.characterize import library, liberty as writer, model, run
+
+    started = time.time()
+    names = args.cells or cells.CELLS
+    models = [model.load(name, args.extracted, args.lef) for name in names]
+    corners = args.corners or list(spice.CORNERS)
+    results = run.characterize(models, corners, args.work, args.extracted, args.workers)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in corners:
+        corner = spice.CORNERS[name]
+        text = writer.write(library.assemble(models, results, corner), "python -m timingstrip lib")
+        path = out / f"timingstrip__{name}.lib"
+        path.write_text(text)
+        print(f"{name}: {path}")
+    processes = len(run.jobs(models, corners))
+    print(f"characterisation: {processes} ngspice processes, {time.time() - started:.0f} s")
+
+
+def models_verilog(args):
+    from timingstrip.characterize import liberty as reader, verilog
+
+    parsed = reader.parse(Path(args.lib).read_text())
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for group in reader.groups(parsed, "cell"):
+        name = group["name"]
+        load = getattr(cells.module(name), "DESIGN_LOAD_PF", 0.0)
+        (out / f"{name}.v").write_text(verilog.module(group, load, "python -m timingstrip verilog"))
+        print(f"{name}: {out / (name + '.v')}")
+
+
+def datasheet(args):
+    from timingstrip.characterize import datasheet as sheet, liberty as reader
+
+    libraries = [reader.parse(Path(path).read_text()) for path in args.libs]
+    loads = {name: getattr(cells.module(name), "DESIGN_LOAD_PF", 0.0) for name in cells.CELLS}
+    text = sheet.write(libraries, loads, args.made_by, "python -m timingstrip datasheet")
+    Path(args.out).write_text(text)
+    print(f"datasheet: {args.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="timingstrip")
     parser.add_argument("--table", default=rules.TABLE)
@@ -38,6 +84,24 @@ def main(argv=None):
     step.add_argument("--out", default="build/lef")
     step.add_argument("cells", nargs="*")
     step.set_defaults(run=abstracts)
+    step = steps.add_parser("lib", help="characterise every cell and write Liberty at the CI corners")
+    step.add_argument("--extracted", default="build/extracted")
+    step.add_argument("--lef", default="build/lef")
+    step.add_argument("--work", default="build/char")
+    step.add_argument("--out", default="build/lib")
+    step.add_argument("--corners", nargs="*")
+    step.add_argument("--workers", type=int)
+    step.add_argument("cells", nargs="*")
+    step.set_defaults(run=liberty)
+    step = steps.add_parser("verilog", help="write each cell's Verilog model from a Liberty file")
+    step.add_argument("--lib", default="build/lib/timingstrip__tt_027C_1v80.lib")
+    step.add_argument("--out", default="build/verilog")
+    step.set_defaults(run=models_verilog)
+    step = steps.add_parser("datasheet", help="write the datasheet from Liberty files")
+    step.add_argument("--run", dest="made_by", required=True, help="the characterisation run that wrote the files")
+    step.add_argument("--out", default="doc/datasheet.rst")
+    step.add_argument("libs", nargs="+")
+    step.set_defaults(run=datasheet)
     args = parser.parse_args(argv)
     args.run(args)
 

@@ -162,6 +162,11 @@ def read(text, expect=(), repeated=()):
 
 
 def run(deck, corner, folder, cells=(), expect=(), params=None, seed=1, timeout=TIMEOUT, repeated=()):
+    return read(execute(deck, corner, folder, cells, params, seed, timeout), expect, repeated)
+
+
+def execute(deck, corner, folder, cells=(), params=None, seed=1, timeout=TIMEOUT):
+    """ngspice's output of one deck, run in its own empty folder; a non-zero exit is an error."""
     program = shutil.which("ngspice")
     if not program:
         raise SpiceError("ngspice is not on PATH")
@@ -190,4 +195,4 @@ def run(deck, corner, folder, cells=(), expect=(), params=None, seed=1, timeout=
         lines = output.strip().splitlines()
         cause = [line.strip() for line in lines if TROUBLE.search(line)] or lines[-5:]
         raise SpiceError(f"{folder}: ngspice exit {done.returncode}\n" + "\n".join(cause[:8]))
-    return read(output, expect, repeated)
+    return output

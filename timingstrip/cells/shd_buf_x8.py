@@ -8,6 +8,19 @@ from timingstrip.route import Router
 
 LEF_CLASS = "CORE"
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
+
+# Liberty view; the loads reach twice the design load of 0.25 pF and the slews the kit's largest
+# transition of 1.5 ns. Pulse widths are searched only at slews whose ramp fits well inside the
+# shortest full pulse, so that a pulse 30 % short of it is still a whole ramp up and down.
+FUNCTIONS = {"Y": "A"}
+DESIGN_LOAD_PF = 0.25
+SLEWS_NS = (0.01, 0.05, 0.15, 0.5, 1.5)
+LOADS_PF = (0.005, 0.03, 0.1, 0.25, 0.5)
+PULSE_WIDTH = ("A",)
+PULSE_SLEWS_NS = (0.01, 0.05, 0.15)
+# a pulse must also outlast the nulling of the gate that its leading edge drove, or its trailing
+# edge turns the other driver on while that one is still on
+PULSE_NULLED = {"high": ("b1", "rise"), "low": ("b2", "fall")}
 # internal nets labelled for probes
 PROBES = ("a1", "a2", "b1", "b2")
 

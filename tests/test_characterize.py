@@ -1,0 +1,392 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from timingstrip import ROOT, spice
+from timingstrip.characterize import CharacterizeError, datasheet, decks, library, liberty, model, pulsecheck, run, verilog
+from timingstrip.characterize.model import Model
+
+CASES = Path(__file__).parent / "cases"
+TT = spice.CORNERS["tt_027C_1v80"]
+SS = spice.CORNERS["ss_125C_1v60"]
+SCHEMATIC = ROOT / "cells" / "shd_buf_x8.spice"
+
+
+def shd_model(slews=(0.01, 0.05, 0.15, 0.5, 1.5), loads=(0.005, 0.03, 0.1, 0.25, 0.5), pulse_slews=(0.01, 0.05)):
+    return Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, ("A",),
+                 tuple(slews), tuple(loads), tuple(pulse_slews))
+
+
+# reading ngspice's output
+
+GOOD = "banner\nts: d1 0 0 1.5e-10\nts: d1 0 1 2.5E-10\nnote: something\n"
+
+
+def test_read_good():
+    found = run.read(GOOD, run.grid(["d1"], 1, 2))
+    assert found == {("d1", 0, 0): 1.5e-10, ("d1", 0, 1): 2.5e-10}
+
+
+def test_read_missing_result():
+    with pytest.raises(CharacterizeError, match="missing"):
+        run.read("ts: d1 0 0 1.5e-10\n", run.grid(["d1"], 1, 2))
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  d1_1_0_1  trig : out of interval",
+    " meas tran d1_1_0_1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1 failed!",
+    "Error: &d1_1_0_1: no such variable.",
+])
+def test_read_failed_measure(line):
+    with pytest.raises(CharacterizeError, match="ngspice reported"):
+        run.read(GOOD + line + "\n", run.grid(["d1"], 1, 2))
+
+
+@pytest.mark.parametrize("line", [
+    "ts: d1 0 2",
+    "ts: d1 0 2 abc",
+    "ts: d1 0 x 1e-10",
+    "ts: d1 0 2 1e-10 targ",
+    "ts: d1 0 2 nan",
+    "ts:",
+])
+def test_read_garbled_line(line):
+    with pytest.raises(CharacterizeError):
+        run.read(GOOD + line + "\n", run.grid(["d1"], 1, 3))
+
+
+def test_read_unasked_and_repeated():
+    with pytest.raises(CharacterizeError, match="not asked"):
+        run.read(GOOD + "ts: d2 0 0 1e-10\n", run.grid(["d1"], 1, 2))
+    with pytest.raises(CharacterizeError, match="twice"):
+        run.read(GOOD + "ts: d1 0 0 1e-10\n", run.grid(["d1"], 1, 2))
+
+
+# functions and senses
+
+@pytest.mark.parametrize("function, pin, expected", [
+    ("A", "A", "positive_unate"),
+    ("!A", "A", "negative_unate"),
+    ("(A & B) | C", "B", "positive_unate"),
+    ("!(A | B)", "A", "negative_unate"),
+    ("A ^ B", "A", "non_unate"),
+])
+def test_sense(function, pin, expected):
+    inputs = sorted(set(re.findall(r"[A-Z]", function)))
+    assert model.sense(function, pin, inputs) == expected
+
+
+@pytest.mark.parametrize("function", ["A &", "(A | B", "A B", "& A", ""])
+def test_garbled_function(function):
+    with pytest.raises(CharacterizeError):
+        model.sense(function, "A", ["A", "B"])
+
+
+def test_function_names_no_input():
+    with pytest.raises(CharacterizeError):
+        model.sense("A & C", "A", ["A", "B"])
+
+
+def test_ports_and_area(tmp_path):
+    assert model.ports(SCHEMATIC, "shd_buf_x8") == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    with pytest.raises(CharacterizeError, match="missing"):
+        model.ports(tmp_path / "none.spice", "shd_buf_x8")
+    with pytest.raises(CharacterizeError, match="no subcircuit"):
+        model.ports(SCHEMATIC, "nocell")
+    lef = tmp_path / "x.lef"
+    lef.write_text("MACRO x\n  SIZE 1.38 BY 5.44 ;\nEND x\n")
+    assert model.area(lef, "x") == pytest.approx(7.5072)
+    lef.write_text("MACRO x\n  SIZE 1.38 BY five ;\nEND x\n")
+    with pytest.raises(CharacterizeError):
+        model.area(lef, "x")
+
+
+# picking the largest
+
+def test_largest_either_order():
+    assert library.largest([[1.0, 3.0], [2.0, 0.5]]) == 3.0
+    assert library.largest([[3.0, 1.0], [0.5, 2.0]]) == 3.0
+    with pytest.raises(CharacterizeError):
+        library.largest([[]])
+
+
+def fake_results(cell, corner, capacitance):
+    """Results of one cell at one corner as the runner returns them, 2 x 2 tables."""
+    flat = [[1.0, 1.0], [1.0, 1.0]]
+    arc = {"cell_rise": flat, "cell_fall": flat, "rise_transition": flat, "fall_transition": flat,
+           "supply_rise_pj": flat, "supply_fall_pj": flat, "input_rise_pf": capacitance,
+           "input_fall_pf": capacitance, "window_ns": [[4.0, 4.0], [4.0, 4.0]]}
+    pulse = {"slews_ns": [0.01], "width_ns": [0.6]}
+    return {corner: {cell: {"arc_A_Y": arc, "leakage": {"leakage_nw": [2.0, 1.0]},
+                            "pulse_A_Y_high": pulse, "pulse_A_Y_low": pulse}}}
+
+
+@pytest.mark.parametrize("capacitance", [[[0.006, 0.007], [0.005, 0.006]], [[0.007, 0.006], [0.006, 0.005]]])
+def test_pin_capacitance_is_the_largest(capacitance):
+    shd = shd_model((0.01, 0.1), (0.01, 0.1), (0.01,))
+    found = library.assemble([shd], fake_results("shd_buf_x8", TT.name, capacitance), TT)
+    pin = found["cells"][0]["inputs"]["A"]
+    assert pin["rise_capacitance"] == 0.007 and pin["fall_capacitance"] == 0.007
+
+
+def test_energy_less_leakage_of_the_state_after():
+    shd = shd_model((0.01, 0.1), (0.01, 0.1), (0.01,))
+    found = library.assemble([shd], fake_results("shd_buf_x8", TT.name, [[0.006] * 2] * 2), TT)
+    arc = found["cells"][0]["outputs"]["Y"]["arcs"][0]
+    # A high after a rising Y leaks 1 nW, A low after a falling Y 2 nW, each over 4 ns
+    assert arc["rise_power"][0][0] == pytest.approx(1.0 - 4e-6)
+    assert arc["fall_power"][0][0] == pytest.approx(1.0 - 8e-6)
+
+
+def test_missing_results_fail():
+    shd = shd_model((0.01, 0.1), (0.01, 0.1), (0.01,))
+    results = fake_results("shd_buf_x8", TT.name, [[0.006] * 2] * 2)
+    del results[TT.name]["shd_buf_x8"]["pulse_A_Y_low"]
+    with pytest.raises(CharacterizeError, match="low pulse"):
+        library.assemble([shd], results, TT)
+    with pytest.raises(CharacterizeError, match="no results"):
+        library.assemble([shd], results, SS)
+
+
+# one ngspice process for each cell, arc or constraint, and corner
+
+def fake_ngspice(calls):
+    def execute(deck, corner, folder, cells=(), params=None, seed=1, timeout=None):
+        calls.append((str(folder), deck.count("\ntran "), deck.count("\nop")))
+        lines = []
+        for name, i, j in re.findall(r"^echo ts: (\w+) (\d+) (\d+) ", deck, re.MULTILINE):
+            value = {"d": 1e-10, "s": 1e-10, "e": -1e-13, "q": -1e-14, "u": 0.0, "y": corner.vdd,
+                     "l": 1e-9, "b": 1, "w": 5e-10}[name[0]]
+            if name in ("u2", "q2"):
+                value = corner.vdd if name == "u2" else 1e-14
+            if name == "y2":
+                value = 0.0
+            lines.append(f"ts: {name} {i} {j} {value}")
+        return "\n".join(lines) + "\n"
+    return execute
+
+
+def test_one_process_per_cell_arc_constraint_and_corner(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "execute", fake_ngspice(calls))
+    shd = shd_model()
+    fill = Model("fill_2h", ("VGND", "VNB", "VPB", "VPWR"), 2.5024)
+    results = run.characterize([shd, fill], [TT.name, SS.name], tmp_path, tmp_path, workers=2)
+
+    # leakage, the arc A to Y, and the high and low pulse widths, at each corner; none for the fill
+    folders = sorted(folder for folder, _, _ in calls)
+    assert len(folders) == len(set(folders)) == 8
+    assert all("fill_2h" not in f for f in folders)
+    by_job = {Path(f).name: (trans, ops) for f, trans, ops in calls}
+    assert by_job["arc_A_Y"][0] == 2 * 5 * 5
+    assert by_job["leakage"][1] == 2
+    assert set(results) == {TT.name, SS.name}
+
+
+def test_a_failed_process_fails_the_run(monkeypatch, tmp_path):
+    def broken(deck, corner, folder, cells=(), params=None, seed=1, timeout=None):
+        raise spice.SpiceError("ngspice exit 1")
+    monkeypatch.setattr(spice, "execute", broken)
+    with pytest.raises(CharacterizeError, match="ngspice exit 1"):
+        run.characterize([shd_model()], [TT.name], tmp_path, tmp_path, workers=1)
+
+
+def test_output_off_its_rail_fails(monkeypatch, tmp_path):
+    calls = []
+    honest = fake_ngspice(calls)
+
+    def short_window(deck, corner, folder, cells=(), params=None, seed=1, timeout=None):
+        return honest(deck, corner, folder, cells).replace(f"ts: y1 0 0 {corner.vdd}", "ts: y1 0 0 1.0")
+    monkeypatch.setattr(spice, "execute", short_window)
+    with pytest.raises(CharacterizeError, match="not at its rail"):
+        run.characterize([shd_model()], [TT.name], tmp_path, tmp_path, workers=1)
+
+
+def test_arc_deck_ramps_and_thresholds():
+    deck, windows = decks.arc(shd_model(), "A", "Y", "positive_unate", (0.06,), (0.25,), 1.8)
+    assert "alterparam tr = 0.1n" in deck
+    assert "val=0.9 rise=1 targ v(y) val=0.9 rise=1" in deck
+    assert "val=0.36 rise=1 targ v(y) val=1.44 rise=1" in deck
+    assert windows == [[decks.window_ns(0.06, 0.25)]]
+    with pytest.raises(CharacterizeError, match="side inputs"):
+        decks.arc(Model("nand", ("A", "B", "VGND", "VPWR", "Y"), 1.0, {"Y": "!(A&B)"}), "A", "Y",
+                  "negative_unate", (0.06,), (0.25,), 1.8)
+
+
+# writers, on the small case
+
+@pytest.fixture
+def small():
+    return json.loads((CASES / "liberty_small.json").read_text())
+
+
+def test_liberty_round_trip(small):
+    text = liberty.write(small, "python -m timingstrip lib")
+    assert text.splitlines()[0] == "/* generated by python -m timingstrip lib; do not edit */"
+    parsed = liberty.parse(text)
+    cell = liberty.groups(parsed, "cell", "buf_small")[0]
+    assert float(cell["attributes"]["area"]) == pytest.approx(10.0096)
+    leaks = {g["attributes"]["when"]: float(g["attributes"]["value"]) for g in liberty.groups(cell, "leakage_power")}
+    assert leaks == {"!A": 2.5, "A": 1.5}
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(2.0)
+    y = liberty.groups(cell, "pin", "Y")[0]
+    timing = liberty.groups(y, "timing")[0]
+    values = liberty.numbers(liberty.groups(timing, "cell_fall")[0]["attributes"]["values"][0])
+    assert values == [[0.12, 0.32], [0.22, 0.42]]
+    a = liberty.groups(cell, "pin", "A")[0]
+    pulse = liberty.groups(liberty.groups(a, "timing")[0], "fall_constraint")[0]
+    assert liberty.numbers(pulse["attributes"]["values"][0]) == [[0.35, 0.5]]
+    fill = liberty.groups(parsed, "cell", "fill_small")[0]
+    assert not liberty.groups(fill, "pin") and len(liberty.groups(fill, "pg_pin")) == 4
+
+
+def test_liberty_without_cells(small):
+    small["cells"] = []
+    with pytest.raises(CharacterizeError):
+        liberty.write(small, "python -m timingstrip lib")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\n}\n", "\n"),
+    ('values ("0.400000, 0.450000")', "values"),
+    ('delay_model : "table_lookup";', 'delay_model : "table_lookup"'),
+    ('area : 10.0096;', 'area 10.0096;'),
+])
+def test_garbled_liberty(small, old, new):
+    text = liberty.write(small, "python -m timingstrip lib")
+    assert old in text
+    with pytest.raises(CharacterizeError):
+        liberty.parse(text.replace(old, new, 1))
+
+
+def test_verilog_from_the_small_case(small):
+    parsed = liberty.parse(liberty.write(small, "python -m timingstrip lib"))
+    text = verilog.module(liberty.groups(parsed, "cell", "buf_small")[0], 0.2, "python -m timingstrip verilog")
+    assert text.splitlines()[0] == "// generated by python -m timingstrip verilog; do not edit"
+    # smallest slew at the load nearest 0.2 pF
+    assert "(A => Y) = (0.300, 0.320);" in text
+    assert "buf (Y, A);" in text
+    near = verilog.module(liberty.groups(parsed, "cell", "buf_small")[0], 0.0, "x")
+    assert "(A => Y) = (0.100, 0.120);" in near
+
+
+def test_verilog_refuses_a_negative_entry(small):
+    small["cells"][0]["outputs"]["Y"]["arcs"][0]["cell_rise"][0][1] = -0.01
+    parsed = liberty.parse(liberty.write(small, "x"))
+    with pytest.raises(CharacterizeError, match="not positive"):
+        verilog.module(liberty.groups(parsed, "cell", "buf_small")[0], 0.2, "x")
+
+
+def test_datasheet_from_the_small_case(small):
+    parsed = liberty.parse(liberty.write(small, "x"))
+    text = datasheet.write([parsed], {"buf_small": 0.2}, "the test's run", "python -m timingstrip datasheet")
+    assert text.splitlines()[0] == ".. generated by python -m timingstrip datasheet; do not edit"
+    assert "written by the test's run" in text
+    assert re.search(r"A to Y delay fall, 0.01 ns slew, 0.2 pF \(ns\)\n\s+- 0.320\n", text)
+
+
+# internal energy and leakage against a second simulation
+
+SECOND = """second energy and leakage of shd_buf_x8
+va a 0 pwl(0 0 1n 0 {rise_end}n {vdd} 21n {vdd} {fall_end}n 0)
+xdut a 0 0 vpwr vpwr y shd_buf_x8
+cl y 0 {load}p
+vpwr vpwr 0 {vdd}
+.control
+tran 5p 41n
+meas tran q_rise integ i(vpwr) from=0.9n to=20.9n
+meas tran q_fall integ i(vpwr) from=20.9n to=40.9n
+meas tran y_low find v(y) at=0.9n
+meas tran y_high find v(y) at=20.9n
+dc va 0 {vdd} {vdd}
+let leak_low = -i(vpwr)[0] * {vdd}
+let leak_high = -i(vpwr)[1] * {vdd}
+echo leak_low = $&leak_low
+echo leak_high = $&leak_high
+.endc
+.end
+"""
+
+
+def test_energy_and_leakage_against_a_second_simulation(tmp_path):
+    """One point of the characteriser on the schematic at tt, against one long run with 20 ns per
+    edge and a .dc sweep for leakage. The edges' internal energies differ by about 6 % here, more
+    than twice the tolerance, so a swap of rise_power and fall_power fails as well as a halved
+    energy or the load's C V^2 put on the wrong edge."""
+    slew, load, vdd = 0.05, 0.25, TT.vdd
+    shd = Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, (), (slew,), (load,))
+    arc = run.execute(run.Job("shd_buf_x8", "arc", TT.name, "A", "Y"), shd, TT, tmp_path / "arc", SCHEMATIC)
+    leak = run.execute(run.Job("shd_buf_x8", "leakage", TT.name), shd, TT, tmp_path / "leak", SCHEMATIC)
+    cell = library.assemble([shd], {TT.name: {"shd_buf_x8": {"arc_A_Y": arc, "leakage": leak}}}, TT)["cells"][0]
+
+    ramp = decks.ramp_ns(slew)
+    deck = SECOND.format(vdd=vdd, load=load, rise_end=1 + ramp, fall_end=21 + ramp)
+    second = spice.run(deck, TT, tmp_path / "second", [SCHEMATIC],
+                       expect=["q_rise", "q_fall", "y_low", "y_high", "leak_low", "leak_high"])
+
+    leakage = dict(cell["leakage"])
+    assert leakage["!A"] == pytest.approx(second["leak_low"] * 1e9, rel=0.01)
+    assert leakage["A"] == pytest.approx(second["leak_high"] * 1e9, rel=0.01)
+    assert leakage["!A"] > 1.5 * leakage["A"]
+
+    rise = (-second["q_rise"] * vdd - load * 1e-12 * vdd * (second["y_high"] - second["y_low"])
+            - second["leak_high"] * 20e-9) * 1e12
+    fall = (-second["q_fall"] * vdd - second["leak_low"] * 20e-9) * 1e12
+    table = cell["outputs"]["Y"]["arcs"][0]
+    print(f"rise {table['rise_power'][0][0]:.4f} against {rise:.4f} pJ, fall {table['fall_power'][0][0]:.4f} against {fall:.4f} pJ, leakage {leakage} against {second['leak_low']*1e9:.4f} {second['leak_high']*1e9:.4f} nW")
+    assert table["rise_power"][0][0] == pytest.approx(rise, rel=0.02)
+    assert table["fall_power"][0][0] == pytest.approx(fall, rel=0.02)
+    assert abs(rise - fall) > 0.04 * rise
+    # the load's share is four times the internal energy at this point
+    assert load * vdd * vdd > 2 * rise
+
+
+# pulse widths
+
+def test_pulse_widths_from_the_small_case(small):
+    text = liberty.write(small, "x")
+    assert pulsecheck.widths(text, "buf_small", "A") == (0.01, 0.4, 0.35)
+    with pytest.raises(CharacterizeError, match="cells named"):
+        pulsecheck.widths(text, "nocell", "A")
+    del small["cells"][0]["inputs"]["A"]["pulse"]
+    with pytest.raises(CharacterizeError, match="min_pulse_width"):
+        pulsecheck.widths(liberty.write(small, "x"), "buf_small", "A")
+
+
+def test_pulse_check_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(CharacterizeError, match="SIGNOFF_"):
+        pulsecheck.main(["shd_buf_x8"])
+
+
+def test_stated_width_is_the_longer_of_the_two():
+    assert run.stated_width(0.6, 1.391) == 1.4
+    assert run.stated_width(1.391, 0.6) == 1.4
+    assert run.stated_width(0.6, 1.396) == 1.41
+    assert run.stated_width(0.6, 0.0) == 0.61
+    with pytest.raises(CharacterizeError):
+        run.stated_width(0.0, 1.0)
+
+
+def test_pulse_search_at_ss_is_just_past_its_limits(monkeypatch, tmp_path):
+    """The search on the schematic at ss, then pulses just either side of the shortest full pulse
+    and of the nulling time. At tt the schematic has no full high pulse (a listed miss), so ss is
+    used."""
+    monkeypatch.setattr(run, "PULSE_TRIES", 6)
+    step = (run.PULSE_LONGEST_NS - 0.05) / 2 ** 6
+    shd = Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, ("A",),
+                (0.01,), (0.005, 0.5), (0.01,), {"high": ("b1", "rise"), "low": ("b2", "fall")})
+    found = run.execute(run.Job("shd_buf_x8", "pulse", SS.name, "A", "Y", "low"), shd, SS, tmp_path / "search",
+                        SCHEMATIC)
+    full, null, width = found["full_ns"][0], found["null_ns"][0], found["width_ns"][0]
+    assert 0.2 < full < null < width < run.PULSE_LONGEST_NS
+
+    widths = (full, full - step, width, null - 0.01)
+    body = decks.pulse_check(shd, "A", "Y", "positive_unate", "low", 0.01, widths, shd.loads, SS.vdd, shd.nulled["low"])
+    output = spice.execute("pulse check\n" + body, SS, tmp_path / "check", [SCHEMATIC])
+    result = run.read(output, run.grid(["full_low", "nulled_low"], 4, 1))
+    assert [result[("full_low", k, 0)] for k in range(4)] == [1, 0, 1, 1]
+    assert [result[("nulled_low", k, 0)] for k in range(4)] == [0, 0, 1, 0]

@@ -1,0 +1,2 @@
+class CharacterizeError(RuntimeError):
+    pass

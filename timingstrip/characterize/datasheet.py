@@ -1,0 +1,120 @@
+from timingstrip.characterize import CharacterizeError
+from timingstrip.characterize.liberty import groups, numbers
+
+
+def _table(timing, kind):
+    found = groups(timing, kind)
+    if len(found) != 1:
+        raise CharacterizeError(f"{len(found)} {kind} tables where one is expected")
+    attributes = found[0]["attributes"]
+    index = [numbers(attributes[f"index_{k}"][0])[0] for k in (1, 2) if f"index_{k}" in attributes]
+    return index, numbers(attributes["values"][0])
+
+
+def _corner(library):
+    conditions = groups(library, "operating_conditions")
+    if len(conditions) != 1:
+        raise CharacterizeError(f"{library['name']}: {len(conditions)} operating conditions")
+    return conditions[0]["name"]
+
+
+def _list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _entry(index, values, slew, load):
+    i = index[0].index(slew)
+    j = index[1].index(load)
+    return values[i][j]
+
+
+def summary(name, libraries, load_pf):
+    """Rows of one cell's main figures, a column per corner."""
+    corners = [_corner(lib) for lib in libraries]
+    cells = [groups(lib, "cell", name)[0] for lib in libraries]
+    rows = [["area (um2)"] + [f"{float(c['attributes']['area']):.2f}" for c in cells]]
+    for leak in groups(cells[0], "leakage_power"):
+        state = leak["attributes"]["when"]
+        values = []
+        for cell in cells:
+            match = [g for g in groups(cell, "leakage_power") if g["attributes"]["when"] == state]
+            values.append(f"{float(match[0]['attributes']['value']):.3g}")
+        rows.append([f"leakage, {state} (nW)"] + values)
+    for pin in groups(cells[0], "pin"):
+        pin_name = pin["name"]
+        pins = [groups(c, "pin", pin_name)[0] for c in cells]
+        if pin["attributes"]["direction"] == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                rows.append([f"{pin_name} {key.replace('_', ' ')} (fF)"]
+                            + [f"{float(p['attributes'][key]) * 1000:.2f}" for p in pins])
+            for kind, label in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                found = []
+                for p in pins:
+                    timing = [t for t in groups(p, "timing") if t["attributes"].get("timing_type") == "min_pulse_width"]
+                    if not timing:
+                        break
+                    index, values = _table(timing[0], kind)
+                    found.append((index[0][0], values[0][0]))
+                if found:
+                    rows.append([f"{pin_name} min pulse width {label}, {found[0][0]:g} ns slew (ns)"]
+                                + [f"{v:.3f}" for _, v in found])
+            continue
+        for timing_index, timing in enumerate(groups(pin, "timing")):
+            related = timing["attributes"]["related_pin"]
+            timings = [groups(p, "timing")[timing_index] for p in pins]
+            powers = [groups(p, "internal_power")[timing_index] for p in pins]
+            index, _ = _table(timing, "cell_rise")
+            slew = index[0][0]
+            load = min(index[1], key=lambda x: abs(x - load_pf))
+            where = f"{slew:g} ns slew, {load:g} pF"
+            for kind, label in (("cell_rise", "delay rise"), ("cell_fall", "delay fall"),
+                                ("rise_transition", "slew rise"), ("fall_transition", "slew fall")):
+                rows.append([f"{related} to {pin_name} {label}, {where} (ns)"]
+                            + [f"{_entry(*_table(t, kind), slew, load):.3f}" for t in timings])
+            for kind, label in (("rise_power", "rise"), ("fall_power", "fall")):
+                rows.append([f"{related} to {pin_name} internal energy {label}, {where} (pJ)"]
+                            + [f"{_entry(*_table(p, kind), slew, load):.3f}" for p in powers])
+    return _list_table(f"{name}", ["figure"] + corners, rows)
+
+
+def delay_table(name, library, kind):
+    cell = groups(library, "cell", name)[0]
+    rows = []
+    for pin in groups(cell, "pin"):
+        for timing in groups(pin, "timing"):
+            if timing["attributes"].get("timing_type") == "min_pulse_width":
+                continue
+            index, values = _table(timing, kind)
+            header = ["slew (ns) \\\\ load (pF)"] + [f"{load:g}" for load in index[1]]
+            rows = [[f"{slew:g}"] + [f"{v:.3f}" for v in row] for slew, row in zip(index[0], values)]
+            title = f"{name} {kind.replace('_', ' ')} from {timing['attributes']['related_pin']} (ns), {_corner(library)}"
+            return _list_table(title, header, rows)
+    return []
+
+
+def write(libraries, loads, run, generator):
+    """The datasheet in reStructuredText; run names the characterisation that made the Liberty files."""
+    lines = [f".. generated by {generator}; do not edit", "", "Datasheet", "=========", "",
+             f"The figures below are read from the Liberty files in ``lib/``, written by {run}. Delays are "
+             "timed from the input at 50 % of VDD to the output at 50 %, and slews from 20 % to 80 %, "
+             "with a straight input ramp. Internal energy is drawn from the supplies in one edge, less "
+             "the leakage and, on a rising output, less C VDD^2 into the load.", ""]
+    names = [c["name"] for c in groups(libraries[0], "cell")]
+    physical = [n for n in names if not groups(groups(libraries[0], "cell", n)[0], "pin")]
+    for name in names:
+        if name in physical:
+            continue
+        lines += [name, "-" * len(name), ""]
+        lines += summary(name, libraries, loads.get(name, 0.0))
+        for library in libraries:
+            for kind in ("cell_rise", "cell_fall"):
+                lines += delay_table(name, library, kind)
+    if physical:
+        lines += ["Row cells", "---------", ""]
+        rows = [[n, f"{float(groups(libraries[0], 'cell', n)[0]['attributes']['area']):.2f}"] for n in physical]
+        lines += _list_table("row cells, which have no signal pins", ["cell", "area (um2)"], rows)
+    return "\n".join(lines).rstrip() + "\n"

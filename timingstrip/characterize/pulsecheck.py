@@ -1,0 +1,96 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from timingstrip import cells, spice
+from timingstrip.characterize import CharacterizeError, decks, liberty, model, run
+
+# a pulse this much shorter than min_pulse_width must give no full output pulse, or reach its
+# trailing edge before the cell has nulled the gate that the leading edge drove
+SHORT = 0.7
+
+
+def widths(lib_text, cell, pin):
+    """(slew, high width, low width) at the smallest slew of the pin's min_pulse_width tables."""
+    parsed = liberty.parse(lib_text)
+    found = liberty.groups(parsed, "cell", cell)
+    if len(found) != 1:
+        raise CharacterizeError(f"the Liberty has {len(found)} cells named {cell}")
+    pins = liberty.groups(found[0], "pin", pin)
+    timing = [t for t in liberty.groups(pins[0], "timing") if t["attributes"].get("timing_type") == "min_pulse_width"] \
+        if pins else []
+    if len(timing) != 1:
+        raise CharacterizeError(f"{cell} pin {pin} has {len(timing)} min_pulse_width groups")
+    values = {}
+    for kind in ("rise_constraint", "fall_constraint"):
+        tables = liberty.groups(timing[0], kind)
+        if len(tables) != 1:
+            raise CharacterizeError(f"{cell} pin {pin}: {len(tables)} {kind} tables")
+        index = liberty.numbers(tables[0]["attributes"]["index_1"][0])[0]
+        values[kind] = (index[0], liberty.numbers(tables[0]["attributes"]["values"][0])[0][0])
+    if values["rise_constraint"][0] != values["fall_constraint"][0]:
+        raise CharacterizeError(f"{cell} pin {pin}: the high and low tables start at different slews")
+    return values["rise_constraint"][0], values["rise_constraint"][1], values["fall_constraint"][1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m timingstrip.characterize.pulsecheck")
+    parser.add_argument("cell")
+    parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
+    args = parser.parse_args(argv)
+
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+
+    module = cells.module(args.cell)
+    functions = dict(getattr(module, "FUNCTIONS", {}))
+    found = model.Model(args.cell, model.ports(netlist, args.cell), 0.0, functions,
+                        tuple(getattr(module, "PULSE_WIDTH", ())), tuple(getattr(module, "SLEWS_NS", ())),
+                        tuple(getattr(module, "LOADS_PF", ())), (), dict(getattr(module, "PULSE_NULLED", {})))
+    if not found.pulse:
+        raise CharacterizeError(f"{args.cell} states no min_pulse_width")
+    text = Path(args.lib.format(corner=corner)).read_text()
+    program = shutil.which("ngspice")
+    if not program:
+        raise CharacterizeError("ngspice is not on PATH")
+
+    for pin in found.pulse:
+        output = found.outputs[0]
+        arc_sense = model.sense(functions[output], pin, found.inputs)
+        slew, high, low = widths(text, args.cell, pin)
+        for edge, width in (("high", high), ("low", low)):
+            nulled = found.nulled.get(edge)
+            body = decks.pulse_check(found, pin, output, arc_sense, edge, slew, (width, SHORT * width),
+                                     found.loads, vdd, nulled)
+            deck = folder / f"pulse_{pin}_{edge}.sp"
+            deck.write_text(f"pulse width check of {args.cell} {pin} {edge}\n"
+                            f".include {header}\n.include {netlist}\n" + body)
+            done = subprocess.run([program, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                  errors="replace", timeout=spice.TIMEOUT)
+            output_text = done.stdout + "\n" + done.stderr
+            (folder / f"pulse_{pin}_{edge}.log").write_text(output_text)
+            if done.returncode != 0:
+                raise CharacterizeError(f"ngspice exit {done.returncode} on {deck}")
+            names = [f"full_{edge}"] + ([f"nulled_{edge}"] if nulled else [])
+            result = run.read(output_text, run.grid(names, 2, 1))
+            good = [all(result[(name, k, 0)] == 1 for name in names) for k in (0, 1)]
+            print(f"{pin.lower()}_{edge}_width_ns = {width:g}")
+            print(f"{pin.lower()}_{edge}_works = {int(good[0])}")
+            print(f"{pin.lower()}_{edge}_disturbed = {int(not good[1])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CharacterizeError as error:
+        print(f"pulsecheck: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 # timingstrip
 
-timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h` and the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
+timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h` and the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all four (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
 
 ## Set-up and use
 
@@ -8,12 +8,20 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts and runs `signoff run signoff/timingstrip.toml` |
+| `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts, characterises every cell into `build/lib/` and `build/verilog/`, and runs `signoff run signoff/timingstrip.toml` |
 | `make test` | the same set-up, then the pytest suites, then the whole chain of `make` |
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them.
+
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
+
+## Characterisation
+
+`make lib` runs the characteriser in `timingstrip/characterize/` on the netlists that `signoff extract` writes, with the kit's `sky130.lib.spice` and the solver options that `signoff` uses for its own arc runs. It starts one ngspice process per cell and corner for leakage, one per arc, and one per pulse-width constraint (high and low), and steps the table points and bisections inside each process. The 5 by 5 tables of `shd_buf_x8` span input slews (20 % to 80 %) of 0.01 to 1.5 ns and loads of 5 fF to 0.5 pF, twice the design load. Each edge is simulated from the DC state before it, and internal energy is the supplies' energy in the edge's window, less leakage and less the charge put into the load on a rising output. A failed measure, a missing result, an output that has not reached its rail when its window closes and any unread `ts:` line stop the run.
+
+min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them"), so the bench `shd_mpw` stands in: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
 
 ## Tools the project needs
 
@@ -21,7 +29,7 @@ On a fresh machine, from the project root:
 |---|---|
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), LEF, abutment beside kit cells, extraction, benches, specification rows and the planted faults of `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed has a row in `signoff/pending`, and is not a sign-off |
 | KLayout 0.30 (`klayout` on PATH and the `klayout` Python package) | drawing, and the project's own deck `rules/sky130_extra.drc` for the rules that the kit's deck lacks |
-| ngspice 45 | device checks and benches |
+| ngspice 45 | device checks, benches and the characteriser |
 | Magic and Netgen | run by `signoff` |
 | the sky130A kit under `$PDK_ROOT` | models, the kit's DRC deck, technology LEF and the kit cells used beside the library's own |
 
@@ -30,14 +38,14 @@ On a fresh machine, from the project root:
 | path | contents |
 |---|---|
 | `timingstrip/rules/sky130.toml` | rule table: layers, template values, layout rules by the kit's rule names with the deck that checks each, device size limits |
-| `timingstrip/` | rule loader, schematic reader, drawing frame, template, one module per cell in `timingstrip/cells/`, LEF writer, rail-order check |
+| `timingstrip/` | rule loader, schematic reader, drawing frame, template, one module per cell in `timingstrip/cells/`, LEF writer, rail-order check, characteriser with its Liberty, Verilog and datasheet writers in `timingstrip/characterize/` |
 | `cells/CELL.spice` | schematics, ports in the LEF's pin order |
-| `lef/CELL.lef` | committed abstracts, equal to the rebuilt ones |
+| `lef/CELL.lef`, `lib/timingstrip__CORNER.lib`, `verilog/CELL.v` | committed views, equal to the rebuilt ones; each names its generator in its first line |
 | `rules/` | the project's KLayout deck |
 | `benches/` | ngspice benches of the specification rows |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suites, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere) |
-| `doc/` | cell descriptions and the design review table |
+| `doc/` | cell descriptions, the datasheet and the design review table |
 
 ## Tests
 
@@ -53,6 +61,7 @@ On a fresh machine, from the project root:
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
+| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, and the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json` |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
