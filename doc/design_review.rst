@@ -34,7 +34,7 @@ First reading
      - Characterisation with one ngspice process per point breaks the CI budget.
      - high
      - One process per cell, arc or constraint and corner, with points stepped by ``alter``.
-     - Not built yet. The characteriser comes with the Liberty views. ``.ci/run`` already prints the wall time of each stage.
+     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). TWO_CORE
    * - 5
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
@@ -59,7 +59,7 @@ First reading
      - min_pulse_width on A is not a point where the cell fails.
      - medium
      - Liberty states the shortest A pulse that still gives a full Y pulse, and the nulling time becomes a crowbar row.
-     - ``shd_pulse`` finds the shortest full Y pulse by bisection (rows ``shd_full_high`` and ``shd_full_low``, at most 1.06 ns at ss) and the nulling time of each path (``shd_null_rise`` and ``shd_null_fall``, at most 2.23 ns at ss), all under the stated 2.5 ns in the ``signoff run`` of 2026-12-20 on commit 29335b9, and ``shd_stage`` runs its edges 2.5 ns apart. ``tests/test_shd_benches.py`` brackets the bisection's answer from both sides at ss; at tt on the schematic there is no full high pulse, a listed miss (finding 10). Liberty's min_pulse_width and ``signoff run --only arcs`` wait for the characteriser (issue 4).
+     - ``shd_pulse`` finds the shortest full Y pulse by bisection (rows ``shd_full_high`` and ``shd_full_low``, at most 1.06 ns at ss) and the nulling time of each path (``shd_null_rise`` and ``shd_null_fall``, at most 2.23 ns at ss), all under the stated 2.5 ns in the ``signoff run`` of 2026-12-20 on commit 29335b9, and ``shd_stage`` runs its edges 2.5 ns apart. ``tests/test_shd_benches.py`` brackets the bisection's answer from both sides at ss; at tt on the schematic there is no full high pulse, a listed miss (finding 10). Liberty's min_pulse_width of A is the longer of the shortest full pulse and the nulling time (case S3). ``signoff run --only arcs`` does not simulate it (its note: "no allowed input sequence shows them"), so the bench ``shd_mpw`` stands in: rows ``shd_mpw_high_works``, ``shd_mpw_low_works``, ``shd_mpw_high_disturbed`` and ``shd_mpw_low_disturbed`` require a full, nulled Y pulse at the Liberty's width and none 30 % short of it, met at both CI corners in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce. ``tests/test_characterize.py::test_pulse_search_at_ss_is_just_past_its_limits`` checks the search against pulses just either side of the shortest full pulse and of the nulling time.
    * - 10
      - The ring's edge spacing can be shorter than the SHD's drive window.
      - medium
@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - Not built yet.
+     - Partly built. The characteriser uses the straight ramp and the solver options of signoff's own arc runs, and ``signoff run --only arcs`` agrees with shd_buf_x8's delay and slew tables within 0.1 ps at its checked points at both CI corners (clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce). The Verilog writer takes each ``specify`` delay from the smallest-slew entry at the design load and refuses one that is not positive (``tests/test_characterize.py::test_verilog_refuses_a_negative_entry``). The HDR's tables, whose 50 % delay crosses zero, and the step-size test at that entry wait for hdr_rcv_x2.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium
@@ -188,7 +188,7 @@ These cases were found by reading the plan, and none was simulated when they wer
    * - S3
      - min_pulse_width can allow an edge while the opposite final driver is still on, with crowbar charge far over the limit.
      - min_pulse_width is the larger of the full-swing width and the nulling time, with the crowbar and delay limits applied at that width.
-     - ``shd_null_rise``, ``shd_null_fall``, ``shd_full_high`` and ``shd_full_low`` at most the stated 2.5 ns, and ``shd_stage`` with edges 2.5 ns apart for ``shd_crowbar`` (at most 0.021 %) and the delay rows, all met in the ``signoff run`` of 2026-12-20 on commit 29335b9.
+     - ``shd_null_rise``, ``shd_null_fall``, ``shd_full_high`` and ``shd_full_low`` at most the stated 2.5 ns, and ``shd_stage`` with edges 2.5 ns apart for ``shd_crowbar`` (at most 0.021 %) and the delay rows, all met in the ``signoff run`` of 2026-12-20 on commit 29335b9. Liberty's min_pulse_width of A follows the same rule at each corner and slew (1.39 ns high at tt and 2.23 ns at ss at the smallest slew), and the bench ``shd_mpw`` checks it at both CI corners. Edges closer than the nulling time give 34.9 % crowbar at tt (0.6 ns apart) and 23.7 % at ss (1.56 ns apart) in ``signoff sim`` of ``shd_stage`` on 2026-12-20.
    * - S4
      - Correct next-cycle data reaching D before CLKS falls raises a false ERR, and default timing checks pair the wrong edges.
      - D is held until hold after the same-cycle CLKS fall, the SDC checks that hold, and ``edff_early`` adds a next-data edge.

@@ -231,6 +231,16 @@ def parse(text):
     def value(token):
         return token[1:-1] if token.startswith('"') else token
 
+    def arguments():
+        take("(")
+        found = []
+        while peek() != ")":
+            token = take()
+            if token != ",":
+                found.append(value(token))
+        take(")")
+        return found
+
     def group_body(kind, names):
         group = {"type": kind, "name": names[0] if names else "", "attributes": {}, "groups": []}
         take("{")
@@ -241,13 +251,7 @@ def parse(text):
                 group["attributes"][key] = value(take())
                 take(";")
             elif peek() == "(":
-                take("(")
-                args = []
-                while peek() != ")":
-                    token = take()
-                    if token != ",":
-                        args.append(value(token))
-                take(")")
+                args = arguments()
                 if peek() == "{":
                     group["groups"].append(group_body(key, args))
                 else:
@@ -259,14 +263,7 @@ def parse(text):
         return group
 
     kind = take()
-    take("(")
-    names = []
-    while peek() != ")":
-        token = take()
-        if token != ",":
-            names.append(value(token))
-    take(")")
-    library = group_body(kind, names)
+    library = group_body(kind, arguments())
     if at != len(tokens):
         raise CharacterizeError(f"Liberty: {len(tokens) - at} tokens after the library")
     return library
