@@ -110,8 +110,6 @@ def leakage(model, vdd):
     lines += [f".param level_{p.lower()}=0" for p in inputs]
     lines += [f"v{p.lower()} {p.lower()} 0 {{level_{p.lower()}}}" for p in inputs]
     lines += [f"xdut {nodes(model)} {model.name}", "vpwr vpwr 0 {vdd}"]
-    for output in model.outputs:
-        lines.append(f"rout_{output.lower()} {output.lower()} 0 1e12")
     lines.append(".control")
     for state, vector in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         lines.append("")
