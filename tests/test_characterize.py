@@ -148,6 +148,9 @@ def test_missing_results_fail():
         library.assemble([shd], results, TT)
     with pytest.raises(CharacterizeError, match="no results"):
         library.assemble([shd], results, SS)
+    del results[TT.name]["shd_buf_x8"]["leakage"]
+    with pytest.raises(CharacterizeError, match="no leakage"):
+        library.assemble([shd], results, TT)
 
 
 # one ngspice process for each cell, arc or constraint, and corner

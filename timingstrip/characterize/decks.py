@@ -11,7 +11,6 @@ STEP_PS = 5
 # nulling, only the weak static path holds Y, and the nulling edge couples up to 2 % of VDD onto it
 SETTLED = 0.05
 
-
 ARC_RESULTS = tuple(f"{name}{edge}" for name in "dsequy" for edge in (1, 2))
 # signoff's options for its own arc runs, so that both integrate alike
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"

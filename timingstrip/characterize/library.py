@@ -19,6 +19,8 @@ def when(inputs, vector):
 
 
 def _leakage(model, found):
+    if "leakage" not in found:
+        raise CharacterizeError(f"{model.name}: no leakage results")
     values = found["leakage"]["leakage_nw"]
     vectors = list(itertools.product((0, 1), repeat=len(model.inputs)))
     if len(values) != len(vectors):
