@@ -34,7 +34,7 @@ First reading
      - Characterisation with one ngspice process per point breaks the CI budget.
      - high
      - One process per cell, arc or constraint and corner, with points stepped by ``alter``.
-     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). TWO_CORE
+     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). The same commit on two cores (``taskset -c 0,1``, ``nproc`` 2) took 251 s for ``make lib`` and 1366 s in all, pytest 705 s and ``signoff run`` 315 s of it, and ended ``SIGNOFF OPEN`` with exit 0 (clean-clone ``.ci/run`` of 2026-12-20).
    * - 5
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
