@@ -213,6 +213,8 @@ def test_arc_deck_ramps_and_thresholds():
     assert "val=0.9 rise=1 targ v(y) val=0.9 rise=1" in deck
     assert "val=0.36 rise=1 targ v(y) val=1.44 rise=1" in deck
     assert windows == [[decks.window_ns(0.06, 0.25)]]
+    with pytest.raises(CharacterizeError, match="non_unate"):
+        decks.arc(shd_model(), "A", "Y", "non_unate", (0.06,), (0.25,), 1.8)
     with pytest.raises(CharacterizeError, match="side inputs"):
         decks.arc(Model("nand", ("A", "B", "VGND", "VPWR", "Y"), 1.0, {"Y": "!(A&B)"}), "A", "Y",
                   "negative_unate", (0.06,), (0.25,), 1.8)

@@ -53,6 +53,8 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd):
     Each edge is a run of its own from the DC state before it, as Liberty assumes; a fall that
     followed the rise would start from a Y that the weak static path has not yet brought to VDD."""
     sides(model, pin, output)
+    if sense not in ("positive_unate", "negative_unate"):
+        raise CharacterizeError(f"{model.name}: a {sense} arc from {pin} to {output} is not written yet")
     net_in, net_out = pin.lower(), output.lower()
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     out_first = "rise" if sense == "positive_unate" else "fall"
