@@ -1,5 +1,6 @@
 import json
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -14,9 +15,11 @@ SS = spice.CORNERS["ss_125C_1v60"]
 SCHEMATIC = ROOT / "cells" / "shd_buf_x8.spice"
 
 
-def shd_model(slews=(0.01, 0.05, 0.15, 0.5, 1.5), loads=(0.005, 0.03, 0.1, 0.25, 0.5), pulse_slews=(0.01, 0.05)):
-    return Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, ("A",),
-                 tuple(slews), tuple(loads), tuple(pulse_slews))
+def shd_model(slews=(0.01, 0.05, 0.15, 0.5, 1.5), loads=(0.005, 0.03, 0.1, 0.25, 0.5), pulse_slews=(0.01, 0.05),
+              **changes):
+    """shd_buf_x8 as its module describes it, on the schematic's ports, with axes of the test's own."""
+    found = model.from_module("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816)
+    return replace(found, slews=tuple(slews), loads=tuple(loads), pulse_slews=tuple(pulse_slews), **changes)
 
 
 # reading ngspice's output
@@ -161,7 +164,7 @@ def fake_ngspice(calls):
         lines = []
         for name, i, j in re.findall(r"^echo ts: (\w+) (\d+) (\d+) ", deck, re.MULTILINE):
             value = {"d": 1e-10, "s": 1e-10, "e": -1e-13, "q": -1e-14, "u": 0.0, "y": corner.vdd,
-                     "l": 1e-9, "b": 1, "w": 5e-10}[name[0]]
+                     "l": 1e-9, "b": 1, "w": 5e-10, "n": 1e-9}[name[0]]
             if name in ("u2", "q2"):
                 value = corner.vdd if name == "u2" else 1e-14
             if name == "y2":
@@ -212,7 +215,8 @@ def test_arc_deck_ramps_and_thresholds():
     assert "alterparam tr = 0.1n" in deck
     assert "val=0.9 rise=1 targ v(y) val=0.9 rise=1" in deck
     assert "val=0.36 rise=1 targ v(y) val=1.44 rise=1" in deck
-    assert windows == [[decks.window_ns(0.06, 0.25)]]
+    assert windows == [[decks.window_ns(shd_model(), 0.06, 0.25)]]
+    assert windows[0][0] == pytest.approx(0.1 + 3.0 + 1.0)
     with pytest.raises(CharacterizeError, match="non_unate"):
         decks.arc(shd_model(), "A", "Y", "non_unate", (0.06,), (0.25,), 1.8)
     with pytest.raises(CharacterizeError, match="side inputs"):
@@ -321,7 +325,7 @@ def test_energy_and_leakage_against_a_second_simulation(tmp_path):
     than twice the tolerance, so a swap of rise_power and fall_power fails as well as a halved
     energy or the load's C V^2 put on the wrong edge."""
     slew, load, vdd = 0.05, 0.25, TT.vdd
-    shd = Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, (), (slew,), (load,))
+    shd = shd_model((slew,), (load,), (), pulse=())
     arc = run.execute(run.Job("shd_buf_x8", "arc", TT.name, "A", "Y"), shd, TT, tmp_path / "arc", SCHEMATIC)
     leak = run.execute(run.Job("shd_buf_x8", "leakage", TT.name), shd, TT, tmp_path / "leak", SCHEMATIC)
     cell = library.assemble([shd], {TT.name: {"shd_buf_x8": {"arc_A_Y": arc, "leakage": leak}}}, TT)["cells"][0]
@@ -382,8 +386,7 @@ def test_pulse_search_at_ss_is_just_past_its_limits(monkeypatch, tmp_path):
     used."""
     monkeypatch.setattr(run, "PULSE_TRIES", 6)
     step = (run.PULSE_LONGEST_NS - 0.05) / 2 ** 6
-    shd = Model("shd_buf_x8", model.ports(SCHEMATIC, "shd_buf_x8"), 85.0816, {"Y": "A"}, ("A",),
-                (0.01,), (0.005, 0.5), (0.01,), {"high": ("b1", "rise"), "low": ("b2", "fall")})
+    shd = shd_model((0.01,), (0.005, 0.5), (0.01,))
     found = run.execute(run.Job("shd_buf_x8", "pulse", SS.name, "A", "Y", "low"), shd, SS, tmp_path / "search",
                         SCHEMATIC)
     full, null, width = found["full_ns"][0], found["null_ns"][0], found["width_ns"][0]
@@ -395,3 +398,16 @@ def test_pulse_search_at_ss_is_just_past_its_limits(monkeypatch, tmp_path):
     result = run.read(output, run.grid(["full_low", "nulled_low"], 4, 1))
     assert [result[("full_low", k, 0)] for k in range(4)] == [1, 0, 1, 1]
     assert [result[("nulled_low", k, 0)] for k in range(4)] == [0, 0, 1, 0]
+
+
+def test_a_cell_without_its_liberty_attributes_fails(monkeypatch):
+    from types import SimpleNamespace
+
+    bare = SimpleNamespace(FUNCTIONS={"Y": "A"}, SLEWS_NS=(0.01, 0.1), LOADS_PF=(0.01, 0.1))
+    monkeypatch.setattr(model.cells, "module", lambda name: bare)
+    with pytest.raises(CharacterizeError, match="SETTLE_NS"):
+        model.from_module("bare", ("A", "VGND", "VPWR", "Y"), 1.0)
+    bare.SETTLE_NS = 3.0
+    bare.PULSE_WIDTH = ("A",)
+    with pytest.raises(CharacterizeError, match="PULSE_SLEWS_NS"):
+        model.from_module("bare", ("A", "VGND", "VPWR", "Y"), 1.0)

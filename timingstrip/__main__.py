@@ -26,12 +26,9 @@ def abstracts(args):
 
 
 def liberty(args):
-    import time
-
     from timingstrip import spice
     from timingstrip.characterize import library, liberty as writer, model, run
 
-    started = time.time()
     names = args.cells or cells.CELLS
     models = [model.load(name, args.extracted, args.lef) for name in names]
     corners = args.corners or list(spice.CORNERS)
@@ -44,8 +41,6 @@ def liberty(args):
         path = out / f"timingstrip__{name}.lib"
         path.write_text(text)
         print(f"{name}: {path}")
-    processes = len(run.jobs(models, corners))
-    print(f"characterisation: {processes} ngspice processes, {time.time() - started:.0f} s")
 
 
 def models_verilog(args):

@@ -166,7 +166,12 @@ def run(deck, corner, folder, cells=(), expect=(), params=None, seed=1, timeout=
 
 
 def execute(deck, corner, folder, cells=(), params=None, seed=1, timeout=TIMEOUT):
-    """ngspice's output of one deck, run in its own empty folder; a non-zero exit is an error."""
+    """ngspice's output of one deck with the project's header, run in its own empty folder."""
+    return launch(compose(deck, corner, cells, params, seed), folder, timeout)
+
+
+def launch(text, folder, timeout=TIMEOUT):
+    """ngspice's output of a whole deck, run in its own empty folder; a non-zero exit is an error."""
     program = shutil.which("ngspice")
     if not program:
         raise SpiceError("ngspice is not on PATH")
@@ -175,7 +180,7 @@ def execute(deck, corner, folder, cells=(), params=None, seed=1, timeout=TIMEOUT
     if folder.exists() and any(folder.iterdir()):
         raise SpiceError(f"{folder}: run folder is not empty")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(compose(deck, corner, cells, params, seed))
+    (folder / "deck.sp").write_text(text)
 
     # the kit's spinit also sets ng_nomodcheck, which is left out because it hides
     # BSIM4 parameter errors such as a negative Pclm in a narrow pfet bin

@@ -21,6 +21,8 @@ PULSE_SLEWS_NS = (0.01, 0.05, 0.15)
 # a pulse must also outlast the nulling of the gate that its leading edge drove, or its trailing
 # edge turns the other driver on while that one is still on
 PULSE_NULLED = {"high": ("b1", "rise"), "low": ("b2", "fall")}
+# each edge's window holds the nulling, which ends 2.23 ns after the edge at ss
+SETTLE_NS = 3.0
 # internal nets labelled for probes
 PROBES = ("a1", "a2", "b1", "b2")
 

@@ -1,14 +1,5 @@
 from timingstrip.characterize import CharacterizeError
-from timingstrip.characterize.liberty import groups, numbers
-
-
-def _table(timing, kind):
-    found = groups(timing, kind)
-    if len(found) != 1:
-        raise CharacterizeError(f"{len(found)} {kind} tables where one is expected")
-    attributes = found[0]["attributes"]
-    index = [numbers(attributes[f"index_{k}"][0])[0] for k in (1, 2) if f"index_{k}" in attributes]
-    return index, numbers(attributes["values"][0])
+from timingstrip.characterize.liberty import groups, table
 
 
 def _corner(library):
@@ -57,7 +48,7 @@ def summary(name, libraries, load_pf):
                     timing = [t for t in groups(p, "timing") if t["attributes"].get("timing_type") == "min_pulse_width"]
                     if not timing:
                         break
-                    index, values = _table(timing[0], kind)
+                    index, values = table(timing[0], kind)
                     found.append((index[0][0], values[0][0]))
                 if found:
                     rows.append([f"{pin_name} min pulse width {label}, {found[0][0]:g} ns slew (ns)"]
@@ -67,28 +58,28 @@ def summary(name, libraries, load_pf):
             related = timing["attributes"]["related_pin"]
             timings = [groups(p, "timing")[timing_index] for p in pins]
             powers = [groups(p, "internal_power")[timing_index] for p in pins]
-            index, _ = _table(timing, "cell_rise")
+            index, _ = table(timing, "cell_rise")
             slew = index[0][0]
             load = min(index[1], key=lambda x: abs(x - load_pf))
             where = f"{slew:g} ns slew, {load:g} pF"
             for kind, label in (("cell_rise", "delay rise"), ("cell_fall", "delay fall"),
                                 ("rise_transition", "slew rise"), ("fall_transition", "slew fall")):
                 rows.append([f"{related} to {pin_name} {label}, {where} (ns)"]
-                            + [f"{_entry(*_table(t, kind), slew, load):.3f}" for t in timings])
+                            + [f"{_entry(*table(t, kind), slew, load):.3f}" for t in timings])
             for kind, label in (("rise_power", "rise"), ("fall_power", "fall")):
                 rows.append([f"{related} to {pin_name} internal energy {label}, {where} (pJ)"]
-                            + [f"{_entry(*_table(p, kind), slew, load):.3f}" for p in powers])
+                            + [f"{_entry(*table(p, kind), slew, load):.3f}" for p in powers])
     return _list_table(f"{name}", ["figure"] + corners, rows)
 
 
-def delay_table(name, library, kind):
+def delaytable(name, library, kind):
     cell = groups(library, "cell", name)[0]
     rows = []
     for pin in groups(cell, "pin"):
         for timing in groups(pin, "timing"):
             if timing["attributes"].get("timing_type") == "min_pulse_width":
                 continue
-            index, values = _table(timing, kind)
+            index, values = table(timing, kind)
             header = ["slew (ns) \\\\ load (pF)"] + [f"{load:g}" for load in index[1]]
             rows = [[f"{slew:g}"] + [f"{v:.3f}" for v in row] for slew, row in zip(index[0], values)]
             title = f"{name} {kind.replace('_', ' ')} from {timing['attributes']['related_pin']} (ns), {_corner(library)}"
@@ -112,7 +103,7 @@ def write(libraries, loads, run, generator):
         lines += summary(name, libraries, loads.get(name, 0.0))
         for library in libraries:
             for kind in ("cell_rise", "cell_fall"):
-                lines += delay_table(name, library, kind)
+                lines += delaytable(name, library, kind)
     if physical:
         lines += ["Row cells", "---------", ""]
         rows = [[n, f"{float(groups(libraries[0], 'cell', n)[0]['attributes']['area']):.2f}"] for n in physical]

@@ -42,9 +42,9 @@ def sides(model, pin, output):
     return {}
 
 
-def window_ns(slew_ns, load_pf):
-    """Time given to one edge: its ramp, then room for the output and the inner nodes to settle."""
-    return round(ramp_ns(slew_ns) + 3 + 4 * load_pf, 3)
+def window_ns(model, slew_ns, load_pf):
+    """Time given to one edge: its ramp, the cell's own settling time and 4 ns per pF of load."""
+    return round(ramp_ns(slew_ns) + model.settle_ns + 4 * load_pf, 3)
 
 
 def arc(model, pin, output, sense, slews_ns, loads_pf, vdd):
@@ -76,7 +76,7 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd):
     for i, slew in enumerate(slews_ns):
         windows.append([])
         for j, load in enumerate(loads_pf):
-            window = window_ns(slew, load)
+            window = window_ns(model, slew, load)
             windows[-1].append(window)
             stop = START_NS + window
             lines += ["", f"* slew {slew} ns, load {load} pF",
@@ -140,6 +140,11 @@ def _pulse_circuit(model, pin, output, loads_pf, vdd):
     ]
 
 
+def _late(net, indent=""):
+    """The last value of the output at each load, for the full-pulse test."""
+    return [f"{indent}let late_{load} = v({net}_{load})[length(v({net}_{load})) - 1]" for load in ("small", "large")]
+
+
 def _full(net, high, vdd):
     """ngspice expression: the output pulse at both loads passed 90 % of the swing and came back."""
     v10, v90 = 0.1 * vdd, 0.9 * vdd
@@ -165,7 +170,7 @@ def pulse(model, pin, output, sense, edge, slews_ns, loads_pf, vdd, shortest_ns,
     the longest pulse also times it, from the leading edge at 50 % to the node nulled."""
     sides(model, pin, output)
     net_in, net_out = pin.lower(), output.lower()
-    settle = window_ns(0, loads_pf[-1])
+    settle = window_ns(model, 0, loads_pf[-1])
     level = 0 if edge == "high" else 1
     lead = "rise" if level == 0 else "fall"
     lines = [f"char {model.name} pulse width on {pin}"] + _pulse_circuit(model, pin, output, loads_pf, vdd) + [
@@ -218,8 +223,7 @@ def pulse(model, pin, output, sense, edge, slews_ns, loads_pf, vdd, shortest_ns,
             "  reset",
             f"  let stop = {(START_NS + settle) * 1e-9:.6g} + width + {tr * 1e-9:.6g}",
             f"  tran {STEP_PS}p $&stop",
-            f"  let late_small = v({net_out}_small)[length(v({net_out}_small)) - 1]",
-            f"  let late_large = v({net_out}_large)[length(v({net_out}_large)) - 1]",
+        ] + _late(net_out, "  ") + [
             f"  let full = {full}",
             "  if count eq 0",
             "    let bracket = full",
@@ -256,7 +260,7 @@ def pulse_check(model, pin, output, sense, edge, slew_ns, widths_ns, loads_pf, v
     level = 0 if edge == "high" else 1
     trail = "fall" if level == 0 else "rise"
     tr = ramp_ns(slew_ns)
-    settle = window_ns(0, loads_pf[-1])
+    settle = window_ns(model, 0, loads_pf[-1])
     lines = _pulse_circuit(model, pin, output, loads_pf, vdd) + [
         ".control",
         f"alterparam tr = {tr:.6g}n",
@@ -269,8 +273,7 @@ def pulse_check(model, pin, output, sense, edge, slew_ns, widths_ns, loads_pf, v
             f"alterparam width = {width:.6g}n",
             "reset",
             f"tran {STEP_PS}p {stop:.6g}n",
-            f"let late_small = v({net_out}_small)[length(v({net_out}_small)) - 1]",
-            f"let late_large = v({net_out}_large)[length(v({net_out}_large)) - 1]",
+        ] + _late(net_out) + [
             f"let full_{k} = {_full(net_out, (level == 0) == (sense == 'positive_unate'), vdd)}",
             f"echo ts: full_{edge} {k} 0 $&full_{k}",
         ]

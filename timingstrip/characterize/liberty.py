@@ -118,6 +118,11 @@ def pg_pins(cell):
     return lines
 
 
+def _pin_head(name, direction, power, ground):
+    return [f'    pin ("{name}") {{', f"      direction : {direction};",
+            f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";']
+
+
 def cell_group(cell):
     name = cell["name"]
     lines = [f'  cell ("{name}") {{', f"    area : {cell['area']:.4f};"]
@@ -132,14 +137,11 @@ def cell_group(cell):
     power = "VPWR" if "VPWR" in cell["supplies"] else None
     ground = "VGND" if "VGND" in cell["supplies"] else None
     for pin_name, pin in cell["inputs"].items():
-        lines += [f'    pin ("{pin_name}") {{',
-                  "      direction : input;",
-                  f"      capacitance : {pin['capacitance']:.6f};",
+        lines += _pin_head(pin_name, "input", power, ground)
+        lines += [f"      capacitance : {pin['capacitance']:.6f};",
                   f"      rise_capacitance : {pin['rise_capacitance']:.6f};",
                   f"      fall_capacitance : {pin['fall_capacitance']:.6f};",
-                  f"      max_transition : {_number(pin['max_transition'])};",
-                  f'      related_power_pin : "{power}";',
-                  f'      related_ground_pin : "{ground}";']
+                  f"      max_transition : {_number(pin['max_transition'])};"]
         if pin.get("pulse"):
             pulse = pin["pulse"]
             lines += ["      timing () {",
@@ -150,12 +152,9 @@ def cell_group(cell):
             lines.append("      }")
         lines.append("    }")
     for pin_name, pin in cell["outputs"].items():
-        lines += [f'    pin ("{pin_name}") {{',
-                  "      direction : output;",
-                  f'      function : "{pin["function"]}";',
-                  f"      max_capacitance : {_number(pin['max_capacitance'])};",
-                  f'      related_power_pin : "{power}";',
-                  f'      related_ground_pin : "{ground}";']
+        lines += _pin_head(pin_name, "output", power, ground)
+        lines += [f'      function : "{pin["function"]}";',
+                  f"      max_capacitance : {_number(pin['max_capacitance'])};"]
         for arc in pin["arcs"]:
             index = [arc["slews"], arc["loads"]]
             lines += ["      timing () {",
@@ -279,3 +278,17 @@ def numbers(args):
 
 def groups(group, kind, name=None):
     return [g for g in group["groups"] if g["type"] == kind and (name is None or g["name"] == name)]
+
+
+def table(group, kind):
+    """The one table of a kind in a group, as (index axes, rows of values)."""
+    found = groups(group, kind)
+    if len(found) != 1:
+        raise CharacterizeError(f"{group['type']} group has {len(found)} {kind} tables where one is expected")
+    attributes = found[0]["attributes"]
+    try:
+        index = [numbers(attributes[f"index_{k}"][0])[0] for k in (1, 2) if f"index_{k}" in attributes]
+        values = numbers(attributes["values"][0])
+    except KeyError as error:
+        raise CharacterizeError(f"{kind} table has no {error}") from None
+    return index, values

@@ -23,6 +23,7 @@ class Model:
     loads: tuple = ()
     pulse_slews: tuple = ()
     nulled: dict = field(default_factory=dict)
+    settle_ns: float = 0.0
 
     @property
     def inputs(self):
@@ -147,19 +148,19 @@ def area(lef, name):
         raise CharacterizeError(f"{path}: SIZE {match.group(0).strip()} is not two numbers") from None
 
 
-def load(name, extracted="build/extracted", lef="build/lef"):
+def from_module(name, found_ports, cell_area):
+    """The model of a cell from its module's Liberty attributes and the given ports."""
     module = cells.module(name)
-    found = ports(Path(extracted) / f"{name}.spice", name)
     functions = dict(getattr(module, "FUNCTIONS", {}))
     for pin in functions:
-        if pin not in found:
+        if pin not in found_ports:
             raise CharacterizeError(f"{name}: output {pin} is no port of the extracted netlist")
-    model = Model(name, found, area(Path(lef) / f"{name}.lef", name), functions,
+    model = Model(name, tuple(found_ports), cell_area, functions,
                   tuple(getattr(module, "PULSE_WIDTH", ())), tuple(getattr(module, "SLEWS_NS", ())),
                   tuple(getattr(module, "LOADS_PF", ())), tuple(getattr(module, "PULSE_SLEWS_NS", ())),
-                  dict(getattr(module, "PULSE_NULLED", {})))
-    if functions and (len(model.slews) < 2 or len(model.loads) < 2):
-        raise CharacterizeError(f"{name}: a cell with outputs needs SLEWS_NS and LOADS_PF")
+                  dict(getattr(module, "PULSE_NULLED", {})), float(getattr(module, "SETTLE_NS", 0.0)))
+    if functions and (len(model.slews) < 2 or len(model.loads) < 2 or model.settle_ns <= 0):
+        raise CharacterizeError(f"{name}: a cell with outputs needs SLEWS_NS, LOADS_PF and SETTLE_NS")
     if model.pulse and not model.pulse_slews:
         raise CharacterizeError(f"{name}: a pulse width needs PULSE_SLEWS_NS")
     for function in functions.values():
@@ -167,3 +168,8 @@ def load(name, extracted="build/extracted", lef="build/lef"):
             if token not in model.inputs:
                 raise CharacterizeError(f"{name}: function {function!r} names {token}, which is no input")
     return model
+
+
+def load(name, extracted="build/extracted", lef="build/lef"):
+    found = ports(Path(extracted) / f"{name}.spice", name)
+    return from_module(name, found, area(Path(lef) / f"{name}.lef", name))

@@ -1,11 +1,9 @@
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from timingstrip import cells, spice
+from timingstrip import spice
 from timingstrip.characterize import CharacterizeError, decks, liberty, model, run
 
 # a pulse this much shorter than min_pulse_width must give no full output pulse, or reach its
@@ -26,11 +24,8 @@ def widths(lib_text, cell, pin):
         raise CharacterizeError(f"{cell} pin {pin} has {len(timing)} min_pulse_width groups")
     values = {}
     for kind in ("rise_constraint", "fall_constraint"):
-        tables = liberty.groups(timing[0], kind)
-        if len(tables) != 1:
-            raise CharacterizeError(f"{cell} pin {pin}: {len(tables)} {kind} tables")
-        index = liberty.numbers(tables[0]["attributes"]["index_1"][0])[0]
-        values[kind] = (index[0], liberty.numbers(tables[0]["attributes"]["values"][0])[0][0])
+        (index,), rows = liberty.table(timing[0], kind)
+        values[kind] = (index[0], rows[0][0])
     if values["rise_constraint"][0] != values["fall_constraint"][0]:
         raise CharacterizeError(f"{cell} pin {pin}: the high and low tables start at different slews")
     return values["rise_constraint"][0], values["rise_constraint"][1], values["fall_constraint"][1]
@@ -51,35 +46,29 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
 
-    module = cells.module(args.cell)
-    functions = dict(getattr(module, "FUNCTIONS", {}))
-    found = model.Model(args.cell, model.ports(netlist, args.cell), 0.0, functions,
-                        tuple(getattr(module, "PULSE_WIDTH", ())), tuple(getattr(module, "SLEWS_NS", ())),
-                        tuple(getattr(module, "LOADS_PF", ())), (), dict(getattr(module, "PULSE_NULLED", {})))
+    found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
+    functions = found.functions
     if not found.pulse:
         raise CharacterizeError(f"{args.cell} states no min_pulse_width")
-    text = Path(args.lib.format(corner=corner)).read_text()
-    program = shutil.which("ngspice")
-    if not program:
-        raise CharacterizeError("ngspice is not on PATH")
+    lib = Path(args.lib.format(corner=corner))
+    if not lib.is_file():
+        raise CharacterizeError(f"{lib}: Liberty missing")
+    lib_text = lib.read_text()
 
     for pin in found.pulse:
         output = found.outputs[0]
         arc_sense = model.sense(functions[output], pin, found.inputs)
-        slew, high, low = widths(text, args.cell, pin)
+        slew, high, low = widths(lib_text, args.cell, pin)
         for edge, width in (("high", high), ("low", low)):
             nulled = found.nulled.get(edge)
             body = decks.pulse_check(found, pin, output, arc_sense, edge, slew, (width, SHORT * width),
                                      found.loads, vdd, nulled)
-            deck = folder / f"pulse_{pin}_{edge}.sp"
-            deck.write_text(f"pulse width check of {args.cell} {pin} {edge}\n"
-                            f".include {header}\n.include {netlist}\n" + body)
-            done = subprocess.run([program, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                  errors="replace", timeout=spice.TIMEOUT)
-            output_text = done.stdout + "\n" + done.stderr
-            (folder / f"pulse_{pin}_{edge}.log").write_text(output_text)
-            if done.returncode != 0:
-                raise CharacterizeError(f"ngspice exit {done.returncode} on {deck}")
+            text = (f"pulse width check of {args.cell} {pin} {edge}\n"
+                    f".include {header}\n.include {netlist}\n" + body)
+            try:
+                output_text = spice.launch(text, folder / f"pulse_{pin}_{edge}")
+            except spice.SpiceError as error:
+                raise CharacterizeError(str(error)) from None
             names = [f"full_{edge}"] + ([f"nulled_{edge}"] if nulled else [])
             result = run.read(output_text, run.grid(names, 2, 1))
             good = [all(result[(name, k, 0)] == 1 for name in names) for k in (0, 1)]

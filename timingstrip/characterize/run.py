@@ -193,10 +193,12 @@ def characterize(models, corners, out, extracted, workers=None):
             raise CharacterizeError(f"{job.cell} {job.name} at {job.corner}: {error}") from None
 
     results = {}
+    started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for job, figures in pool.map(one, work):
             results.setdefault(job.corner, {}).setdefault(job.cell, {})[job.name] = figures
     for corner in corners:
         (out / corner).mkdir(parents=True, exist_ok=True)
         (out / corner / "results.json").write_text(json.dumps(results.get(corner, {}), indent=1) + "\n")
+    print(f"characterisation: {len(work)} ngspice processes, {time.time() - started:.0f} s", flush=True)
     return results

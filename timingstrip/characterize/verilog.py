@@ -1,15 +1,10 @@
 from timingstrip.characterize import CharacterizeError
-from timingstrip.characterize.liberty import groups, numbers
+from timingstrip.characterize.liberty import groups, table
 
 
 def _specify_entry(timing, kind, load_pf):
     """The table entry at the smallest slew and the load nearest load_pf; it must be positive."""
-    found = groups(timing, kind)
-    if len(found) != 1:
-        raise CharacterizeError(f"timing group has {len(found)} {kind} tables")
-    table = found[0]["attributes"]
-    loads = numbers(table["index_2"][0])[0]
-    values = numbers(table["values"][0])
+    (_, loads), values = table(timing, kind)
     column = min(range(len(loads)), key=lambda j: (abs(loads[j] - load_pf), j))
     value = values[0][column]
     if value <= 0:
