@@ -64,11 +64,11 @@ def chain_stage(name, bench=STAGE_BENCH):
         raise StudyError(f"{bench}: cannot read the size of {name}") from None
 
 
-def kit_cells(folder):
-    """The kit cells that the stage bench uses, copied out of the kit's netlist."""
+def kit_cells(folder, names=KIT_CELLS):
+    """Kit cells, by default those that the stage bench uses, copied out of the kit's netlist."""
     text = spice.kit_file(KIT_SPICE).read_text()
     blocks = []
-    for name in KIT_CELLS:
+    for name in names:
         found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
         if not found:
             raise StudyError(f"the kit's netlist has no {name}")

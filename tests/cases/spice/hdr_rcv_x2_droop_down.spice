@@ -1,0 +1,7 @@
+* test case: Y falls at 0.35 VDD and bumps to 0.3 VDD for A in 0.1 to 0.2 VDD, on both ramps
+.subckt hdr_rcv_x2 A VGND VNB VPB VPWR Y
+bqu qu VGND v = v(VPWR) * (0.5 - 0.5 * tanh((v(A) - 0.35 * v(VPWR)) * 200))
+bqd qd VGND v = v(VPWR) * (0.5 - 0.5 * tanh((v(A) - 0.65 * v(VPWR)) * 200))
+bs s VGND v = v(VPWR) * (0.5 + 0.5 * tanh((v(A) - 0.8 * v(VPWR)) * 200))
+by Y VGND v = v(VPWR) * (0.5 + 0.5 * tanh((v(A) - 0.35 * v(VPWR)) * 200) + 0.15 * (tanh((v(A) - 0.1 * v(VPWR)) * 200) - tanh((v(A) - 0.2 * v(VPWR)) * 200)))
+.ends

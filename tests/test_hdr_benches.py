@@ -1,0 +1,225 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from timingstrip import ROOT, netlist, shd_study, spice
+from timingstrip.characterize import liberty
+from timingstrip.handcalc import gate_area_ff
+
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).parent / "cases" / "spice"
+TT = spice.CORNERS["tt_027C_1v80"]
+SS = spice.CORNERS["ss_125C_1v60"]
+CELL = "hdr_rcv_x2"
+DC_FIGURES = ["vm_rise_v", "vm_fall_v", "qu_point_frac", "qd_point_frac", "y_changes_up", "y_changes_down",
+              "y_droop_frac"]
+
+# QU and QD alone, swept in .dc: neither has a second stable state, unlike the whole cell, whose
+# arming latch a .dc sweep can throw into its other state
+SWEEP = """hdr_rcv_x2 input stage swept in .dc
+xdut a 0 0 vpwr vpwr y hdr_rcv_x2
+vsupply vpwr 0 {vdd}
+va a 0 0
+.control
+let h = 0
+op
+let h = v(vpwr) / 2
+let top = 2 * h
+dc va 0 $&top 0.0005
+meas dc qu_dc find v(a) when v(xdut.qu)=$&h fall=1
+meas dc qd_dc find v(a) when v(xdut.qd)=$&h fall=1
+.endc
+.end
+"""
+
+# one device at a time with its drain at VDD/2, for the currents that set a switching point
+DEVICE = """{name} at VDD/2 on its drain
+vsupply vpwr 0 {{vdd}}
+vhalf half 0 {{vdd/2}}
+vgate gate 0 0
+{instance}
+.control
+dc vgate 0 {vdd} 0.0005
+wrdata current.txt i(vhalf)
+.endc
+.end
+"""
+
+
+def bench(name):
+    return (BENCHES / f"{name}.sp").read_text()
+
+
+def with_waves(text, vectors, name="waves.txt"):
+    return text.replace(".endc", f"wrdata {name} {' '.join(vectors)}\n.endc")
+
+
+def read_waves(path, count):
+    data = np.loadtxt(path)
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def crossing(time, values, level, direction, number=1):
+    above = values > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    found = [k for k in edges if (values[k + 1] > values[k]) == (direction > 0)]
+    if len(found) < number:
+        raise AssertionError(f"only {len(found)} crossings of {level}")
+    k = found[number - 1]
+    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
+
+
+def device_line(mos, gate, supply):
+    """A schematic device with its gate on the swept source and its drain on VDD/2."""
+    body = "0" if mos.kind == "nfet" else "vpwr"
+    return f"xm half gate {supply} {body} sky130_fd_pr__{mos.device} w={mos.w:g} l={mos.l:g} m={mos.m:g}"
+
+
+@pytest.fixture(scope="module")
+def kit(tmp_path_factory):
+    return shd_study.kit_cells(tmp_path_factory.mktemp("kit"), ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2"))
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, kit):
+    schematic = spice.schematic(CELL)
+    shd = spice.schematic("shd_buf_x8")
+    devices = {m.name: m for m in netlist.load(CELL).mos}
+    slow_waves = ["v(line)", "v(y)", "v(line_b)", "v(y_b)"]
+    jobs = {
+        "dc": (bench("hdr_dc"), [schematic], DC_FIGURES, TT),
+        "sweep": (SWEEP, [schematic], ["qu_dc", "qd_dc"], TT),
+        "glitch": (bench("hdr_dc"), [CASES / "hdr_rcv_x2_glitch.spice"], ["y_changes_up"], TT),
+        "droop_up": (bench("hdr_dc"), [CASES / "hdr_rcv_x2_droop_up.spice"], ["y_droop_frac"], TT),
+        "droop_down": (bench("hdr_dc"), [CASES / "hdr_rcv_x2_droop_down.spice"], ["y_droop_frac"], TT),
+        "no_probe": (bench("hdr_dc"), [CASES / "hdr_rcv_x2_no_probe.spice"], DC_FIGURES, TT),
+        "no_cell": (bench("hdr_dc"), [], DC_FIGURES, TT),
+        "slow": (with_waves(bench("hdr_slow"), slow_waves), [schematic, shd, kit],
+                 ["from_vm_rise_ns", "hdr_rise_ns", "line_slew_rise_ns"], SS),
+        "system": (bench("system"), [schematic, shd, kit], ["ratio_rise", "cin_hdr_ff"], TT),
+    }
+    for name in ("xqun", "xqup", "xqdn", "xqdp"):
+        mos = devices[name]
+        supply = "0" if mos.kind == "nfet" else "vpwr"
+        deck = DEVICE.format(name=name, vdd=TT.vdd, instance=device_line(mos, "gate", supply))
+        jobs[name] = (deck, [], [], TT)
+    folders = {name: tmp_path_factory.mktemp(name) / "run" for name in jobs}
+
+    def one(name):
+        deck, cells, expect, corner = jobs[name]
+        try:
+            return spice.run(deck, corner, folders[name], cells=cells, expect=expect)
+        except spice.SpiceError as error:
+            return error
+
+    with ThreadPoolExecutor(4) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+    results["folders"] = folders
+    results["devices"] = devices
+    return results
+
+
+def figures(runs, name):
+    found = runs[name]
+    assert isinstance(found, dict), f"{name}: {found}"
+    return found
+
+
+# thresholds against a second simulation
+def test_switching_points_against_dc_sweep(runs):
+    found = figures(runs, "dc")
+    sweep = figures(runs, "sweep")
+    assert found["qu_point_frac"] * TT.vdd == pytest.approx(sweep["qu_dc"], abs=0.01)
+    assert found["qd_point_frac"] * TT.vdd == pytest.approx(sweep["qd_dc"], abs=0.01)
+
+
+def test_thresholds_against_dc_sweep(runs):
+    # VM+ follows QU and VM- follows QD; a swapped edge would put each 0.4 V off
+    found = figures(runs, "dc")
+    sweep = figures(runs, "sweep")
+    assert found["vm_rise_v"] == pytest.approx(sweep["qu_dc"], abs=0.03)
+    assert found["vm_fall_v"] == pytest.approx(sweep["qd_dc"], abs=0.03)
+    assert sweep["qd_dc"] - sweep["qu_dc"] > 0.3
+
+
+def test_switching_points_against_device_currents(runs):
+    # where the nfet's current at VDD/2 on its drain meets the pfet's, from single-device sweeps
+    found = figures(runs, "dc")
+    estimates = {}
+    for stage, (n, p) in {"qu": ("xqun", "xqup"), "qd": ("xqdn", "xqdp")}.items():
+        gate, n_current = read_waves(runs["folders"][n] / "current.txt", 1)
+        _, p_current = read_waves(runs["folders"][p] / "current.txt", 1)
+        balance = np.abs(n_current[0]) - np.abs(p_current[0])
+        estimates[stage] = crossing(gate, balance, 0.0, +1)
+    assert found["qu_point_frac"] * TT.vdd == pytest.approx(estimates["qu"], abs=0.02)
+    assert found["qd_point_frac"] * TT.vdd == pytest.approx(estimates["qd"], abs=0.02)
+
+
+# counting the changes of Y and its droop
+def test_single_change_per_ramp(runs):
+    found = figures(runs, "dc")
+    assert (found["y_changes_up"], found["y_changes_down"]) == (1, 1)
+
+
+def test_glitch_counts_three_changes(runs):
+    found = figures(runs, "glitch")
+    assert (found["y_changes_up"], found["y_changes_down"]) == (3, 3)
+
+
+@pytest.mark.parametrize("case", ["droop_up", "droop_down"])
+def test_droop_takes_the_larger_ramp(runs, case):
+    # each case sags by 0.3 VDD on one ramp and not at all on the other
+    assert figures(runs, case)["y_droop_frac"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_missing_probe_fails(runs):
+    assert isinstance(runs["no_probe"], spice.SpiceError)
+
+
+def test_missing_cell_fails(runs):
+    assert isinstance(runs["no_cell"], spice.SpiceError)
+
+
+# delay from the threshold crossings
+def test_slow_delays_against_waveforms(runs):
+    found = figures(runs, "slow")
+    time, (line, y, line_b, y_b) = read_waves(runs["folders"]["slow"] / "waves.txt", 4)
+    half = SS.vdd / 2
+    line_rise = crossing(time, line, half, +1)
+    line_fall = crossing(time, line, half, -1)
+    assert found["hdr_rise_ns"] == pytest.approx((crossing(time, y, half, +1) - line_rise) * 1e9, abs=0.003)
+    assert found["hdr_fall_ns"] == pytest.approx((crossing(time, y, half, -1) - line_fall) * 1e9, abs=0.003)
+    buf2 = (crossing(time, y_b, half, +1) - crossing(time, line_b, half, +1)) * 1e9
+    assert found["buf2_rise_ns"] == pytest.approx(buf2, abs=0.003)
+
+    # VM+ lies below VDD/2 and VM- above, so each threshold is met before the line's 50 % point
+    assert found["from_vm_rise_ns"] > found["hdr_rise_ns"]
+    assert found["from_vm_fall_ns"] > found["hdr_fall_ns"]
+
+
+def test_slow_edge_is_the_shd_slowest(runs):
+    # shd_buf_x8's rise_transition at 1.5 ns and 0.5 pF in its ss Liberty, on the extracted netlist
+    library = liberty.parse((ROOT / "lib" / "timingstrip__ss_125C_1v60.lib").read_text())
+    (cell,) = liberty.groups(library, "cell", "shd_buf_x8")
+    (pin,) = liberty.groups(cell, "pin", "Y")
+    (timing,) = liberty.groups(pin, "timing")
+    _, values = liberty.table(timing, "rise_transition")
+    slowest = values[-1][-1]
+    assert figures(runs, "slow")["line_slew_rise_ns"] == pytest.approx(slowest, rel=0.06)
+
+
+# the system bench
+def test_system_input_capacitance_against_gate_area(runs):
+    devices = runs["devices"]
+    area = gate_area_ff([devices[name] for name in ("xqun", "xqup", "xqdn", "xqdp")])
+    assert 0.6 * area < figures(runs, "system")["cin_hdr_ff"] < 1.2 * area
+
+
+def test_system_edges_differ(runs):
+    # the two ratios must differ, or a swapped edge would not show
+    found = figures(runs, "system")
+    assert abs(found["ratio_rise"] - found["ratio_fall"]) > 0.1
+    assert found["ratio_rise"] == pytest.approx(found["delay_rise_ns"] / found["chain_rise_ns"], rel=1e-4)
+    assert found["ratio_fall"] == pytest.approx(found["delay_fall_ns"] / found["chain_fall_ns"], rel=1e-4)
