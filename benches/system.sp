@@ -39,7 +39,8 @@ xs1 in 0 0 vdd_sys vdd_sys s1 sky130_fd_sc_hd__inv_1
 xs2 s1 0 0 vdd_sys vdd_sys s2 sky130_fd_sc_hd__inv_1
 vin_shd s2 a 0
 xshd a 0 0 vdd_sys vdd_sys line shd_buf_x8
-cl line 0 {cline}
+vload_sys line line_load 0
+cl line_load 0 {cline}
 vin_hdr line line_hdr 0
 xdut line_hdr 0 0 vdd_sys vdd_sys y hdr_rcv_x2
 xly y 0 vdd_sys logic_load
@@ -49,8 +50,11 @@ vtap vdd_tap 0 {vdd}
 xt1 in 0 0 vdd_tap vdd_tap t1 sky130_fd_sc_hd__inv_1
 xt2 t1 0 0 vdd_tap vdd_tap at sky130_fd_sc_hd__inv_1
 xtap at 0 0 vdd_tap vdd_tap ytap taper_chain
-cl_tap ytap 0 {cline}
-xcopy ytap 0 0 vdd_tap vdd_tap ycopy hdr_rcv_x2
+vload_tap ytap ytap_load 0
+cl_tap ytap_load 0 {cline}
+* the copy has its own supply, so that only its input counts against the chain
+vcopy vdd_copy 0 {vdd}
+xcopy ytap 0 0 vdd_copy vdd_copy ycopy hdr_rcv_x2
 xltap ytap 0 vdd_tap logic_load
 
 .tran 2p {tstart + 6*tpulse}
@@ -76,6 +80,12 @@ meas tran line_vm_fall when v(line)=$&vm_f fall=2
 meas tran q_shd integ i(vin_shd) from=$&t_rise to=$&t_fall
 meas tran q_hdr integ i(vin_hdr) from=$&t_rise to=$&t_fall
 
+* energy per cycle from each system's supply, and the line's charge on the rising edge
+meas tran q_sys integ i(vsys) from=$&t_rise to=$&t_next
+meas tran q_tap integ i(vtap) from=$&t_rise to=$&t_next
+meas tran q_load_sys integ i(vload_sys) from=$&t_rise to=$&t_fall
+meas tran q_load_tap integ i(vload_tap) from=$&t_rise to=$&t_fall
+
 let delay_rise_ns = (y_rise - t_rise) * 1e9
 let delay_fall_ns = (y_fall - t_fall) * 1e9
 let chain_rise_ns = (tap_rise - t_rise) * 1e9
@@ -87,6 +97,9 @@ let shd_to_vm_fall_ns = (line_vm_fall - t_fall) * 1e9
 let cin_a_ff = q_shd / vv * 1e15
 let cin_hdr_ff = q_hdr / vv * 1e15
 let reference_ratio = 0.92
+let e_int_sys_fj = (-q_sys - q_load_sys) * vv * 1e15
+let e_int_chain_fj = (-q_tap - q_load_tap) * vv * 1e15
+let energy_ratio = e_int_sys_fj / e_int_chain_fj
 echo delay_rise_ns = $&delay_rise_ns
 echo delay_fall_ns = $&delay_fall_ns
 echo chain_rise_ns = $&chain_rise_ns
@@ -98,5 +111,8 @@ echo shd_to_vm_rise_ns = $&shd_to_vm_rise_ns
 echo shd_to_vm_fall_ns = $&shd_to_vm_fall_ns
 echo cin_a_ff = $&cin_a_ff
 echo cin_hdr_ff = $&cin_hdr_ff
+echo e_int_sys_fj = $&e_int_sys_fj
+echo e_int_chain_fj = $&e_int_chain_fj
+echo energy_ratio = $&energy_ratio
 .endc
 .end

@@ -98,7 +98,8 @@ def runs(tmp_path_factory, kit):
         "no_cell": (bench("hdr_dc"), [], DC_FIGURES, TT),
         "slow": (with_waves(bench("hdr_slow"), slow_waves), [schematic, shd, kit],
                  ["from_vm_rise_ns", "hdr_rise_ns", "line_slew_rise_ns"], SS),
-        "system": (bench("system"), [schematic, shd, kit], ["ratio_rise", "cin_hdr_ff"], TT),
+        "system": (with_waves(bench("system"), ["v(in)", "i(vsys)", "i(vload_sys)"]), [schematic, shd, kit],
+                   ["ratio_rise", "cin_hdr_ff", "e_int_sys_fj"], TT),
     }
     for name in ("xqun", "xqup", "xqdn", "xqdp"):
         mos = devices[name]
@@ -223,3 +224,22 @@ def test_system_edges_differ(runs):
     assert abs(found["ratio_rise"] - found["ratio_fall"]) > 0.1
     assert found["ratio_rise"] == pytest.approx(found["delay_rise_ns"] / found["chain_rise_ns"], rel=1e-4)
     assert found["ratio_fall"] == pytest.approx(found["delay_fall_ns"] / found["chain_fall_ns"], rel=1e-4)
+
+
+def test_system_energy_against_waveforms(runs):
+    found = figures(runs, "system")
+    time, (vin, supply, load) = read_waves(runs["folders"]["system"] / "waves.txt", 3)
+    half = TT.vdd / 2
+    start, middle, end = (crossing(time, vin, half, +1, 2), crossing(time, vin, half, -1, 2),
+                          crossing(time, vin, half, +1, 3))
+
+    def charge(current, begin, finish):
+        keep = (time >= begin) & (time <= finish)
+        return np.trapezoid(current[keep], time[keep])
+
+    load_charge = charge(load, start, middle)
+    internal = (-charge(supply, start, end) - load_charge) * TT.vdd * 1e15
+    assert found["e_int_sys_fj"] == pytest.approx(internal, rel=0.03)
+
+    # the load's share is C VDD squared for the 0.25 pF line
+    assert load_charge / TT.vdd == pytest.approx(0.25e-12, rel=0.03)
