@@ -94,6 +94,8 @@ let ratio_rise = delay_rise_ns / chain_rise_ns
 let ratio_fall = delay_fall_ns / chain_fall_ns
 let shd_to_vm_rise_ns = (line_vm_rise - t_rise) * 1e9
 let shd_to_vm_fall_ns = (line_vm_fall - t_fall) * 1e9
+let to_vm_ratio_rise = shd_to_vm_rise_ns / chain_rise_ns
+let to_vm_ratio_fall = shd_to_vm_fall_ns / chain_fall_ns
 let cin_a_ff = q_shd / vv * 1e15
 let cin_hdr_ff = q_hdr / vv * 1e15
 let reference_ratio = 0.92
@@ -109,6 +111,8 @@ echo ratio_fall = $&ratio_fall
 echo reference_ratio = $&reference_ratio
 echo shd_to_vm_rise_ns = $&shd_to_vm_rise_ns
 echo shd_to_vm_fall_ns = $&shd_to_vm_fall_ns
+echo to_vm_ratio_rise = $&to_vm_ratio_rise
+echo to_vm_ratio_fall = $&to_vm_ratio_fall
 echo cin_a_ff = $&cin_a_ff
 echo cin_hdr_ff = $&cin_hdr_ff
 echo e_int_sys_fj = $&e_int_sys_fj
