@@ -148,9 +148,10 @@ def area(lef, name):
         raise CharacterizeError(f"{path}: SIZE {match.group(0).strip()} is not two numbers") from None
 
 
-def from_module(name, found_ports, cell_area):
-    """The model of a cell from its module's Liberty attributes and the given ports."""
-    module = cells.module(name)
+def from_module(name, found_ports, cell_area, module=None):
+    """The model of a cell from its module's Liberty attributes and the given ports; module
+    stands in for the cell's entry in cells.CELLS, for a cell that has no layout yet."""
+    module = module or cells.module(name)
     functions = dict(getattr(module, "FUNCTIONS", {}))
     for pin in functions:
         if pin not in found_ports:
