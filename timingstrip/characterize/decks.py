@@ -47,7 +47,14 @@ def window_ns(model, slew_ns, load_pf):
     return round(ramp_ns(slew_ns) + model.settle_ns + 4 * load_pf, 3)
 
 
-def arc(model, pin, output, sense, slews_ns, loads_pf, vdd):
+def delay(name, net_in, in_edge, net_out, out_edge, half):
+    """meas line of a 50 % delay. ngspice searches trig and targ each from the start of the run,
+    so an output that crosses before its input (a receiver with hysteresis on a slow ramp) gives
+    a negative delay, and a crossing that never comes fails the measure."""
+    return f"meas tran {name} trig v({net_in}) val={half:g} {in_edge}=1 targ v({net_out}) val={half:g} {out_edge}=1"
+
+
+def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
     """One process for an arc: at every (slew, load) point, an input rise and an input fall.
 
     Each edge is a run of its own from the DC state before it, as Liberty assumes; a fall that
@@ -86,8 +93,8 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd):
                 lines += [
                     f"alterparam level = {0 if in_edge == 'rise' else 1}",
                     "reset",
-                    f"tran {STEP_PS}p {stop:.6g}n",
-                    f"meas tran d{k} trig v({net_in}) val={half:g} {in_edge}=1 targ v({net_out}) val={half:g} {out_edge}=1",
+                    f"tran {step_ps:g}p {stop:.6g}n",
+                    delay(f"d{k}", net_in, in_edge, net_out, out_edge, half),
                     _slew(f"s{k}", net_out, out_edge, low, high),
                     f"meas tran e{k} integ i(vpwr) from={START_NS}n to={stop:.6g}n",
                     f"meas tran q{k} integ i(va) from={START_NS}n to={stop:.6g}n",

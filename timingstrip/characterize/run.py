@@ -101,13 +101,14 @@ def jobs(models, corners):
     return found
 
 
-def execute(job, model, corner, folder, netlist):
-    """Run one job's process and return its figures in Liberty's units (ns, pF, pJ, nW)."""
+def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
+    """Run one job's process and return its figures in Liberty's units (ns, pF, pJ, nW); step_ps
+    is the arc's time step."""
     slews, loads = model.slews, model.loads
     vdd = corner.vdd
     if job.kind == "arc":
         arc_sense = sense(model.functions[job.output], job.pin, model.inputs)
-        deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd)
+        deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd, step_ps)
         found = read(spice.execute(deck, corner, folder, [netlist]), grid(decks.ARC_RESULTS, len(slews), len(loads)))
         return arc_figures(found, arc_sense, slews, loads, vdd, windows)
     if job.kind == "leakage":
