@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from timingstrip.characterize import CharacterizeError
 from timingstrip.characterize.model import PG_TYPES
@@ -291,4 +292,41 @@ def table(group, kind):
         values = numbers(attributes["values"][0])
     except KeyError as error:
         raise CharacterizeError(f"{kind} table has no {error}") from None
+
+    # axes must rise, and the values must fill them, since readers take the first row as the smallest slew
+    for axis in index:
+        if any(b <= a for a, b in zip(axis, axis[1:])):
+            raise CharacterizeError(f"{kind} table: index {axis} does not rise")
+    rows = len(index[0]) if len(index) == 2 else 1
+    columns = len(index[-1]) if index else 0
+    if len(values) != rows or any(len(row) != columns for row in values):
+        raise CharacterizeError(f"{kind} table: values do not fill its {rows} by {columns} index")
     return index, values
+
+
+def read(path):
+    """A Liberty file parsed; a missing or unreadable file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"{path}: Liberty missing")
+    try:
+        return parse(path.read_text())
+    except CharacterizeError as error:
+        raise CharacterizeError(f"{path}: {error}") from None
+
+
+def transitions(library, cell):
+    """Every rise_transition and fall_transition entry of a cell's combinational arcs."""
+    found = groups(library, "cell", cell)
+    if len(found) != 1:
+        raise CharacterizeError(f"the Liberty has {len(found)} cells named {cell}")
+    values = []
+    for pin in groups(found[0], "pin"):
+        for timing in groups(pin, "timing"):
+            if timing["attributes"].get("timing_type") == "min_pulse_width":
+                continue
+            for kind in ("rise_transition", "fall_transition"):
+                values += table(timing, kind)[1]
+    if not values:
+        raise CharacterizeError(f"{cell} has no transition tables")
+    return values
