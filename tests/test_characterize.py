@@ -363,6 +363,31 @@ def test_garbled_table(receiver, old, new, message):
         liberty.table(timing, "cell_fall")
 
 
+def test_verilog_specify_from_the_positive_entry(receiver):
+    parsed = liberty.parse(liberty.write(receiver, "x"))
+    cell = liberty.groups(parsed, "cell", "hdr_rcv_x2")[0]
+    # smallest slew at the design load of 0.01 pF; the largest slew's entries are negative
+    text = verilog.module(cell, 0.01, "x")
+    assert "(A => Y) = (0.139, 0.054);" in text
+    assert "// smallest slew, 0.01 pF" in text
+
+    receiver["cells"][0]["outputs"]["Y"]["arcs"][0]["cell_fall"][0][1] = -0.002
+    parsed = liberty.parse(liberty.write(receiver, "x"))
+    with pytest.raises(CharacterizeError, match="cell_fall at the smallest slew and 0.01 pF is -0.002, not positive"):
+        verilog.module(liberty.groups(parsed, "cell", "hdr_rcv_x2")[0], 0.01, "x")
+
+
+def test_verilog_each_cell_at_its_own_load(small, receiver):
+    small["cells"].append(receiver["cells"][0])
+    parsed = liberty.parse(liberty.write(small, "x"))
+    found = verilog.modules(parsed, {"buf_small": 0.2, "hdr_rcv_x2": 0.002, "fill_small": None}, "x")
+    assert "(A => Y) = (0.300, 0.320);" in found["buf_small"]
+    assert "(A => Y) = (0.099, 0.039);" in found["hdr_rcv_x2"]
+    assert "specify" not in found["fill_small"]
+    with pytest.raises(CharacterizeError, match="hdr_rcv_x2: the cell has timing arcs but no design load"):
+        verilog.modules(parsed, {"buf_small": 0.2, "fill_small": None}, "x")
+
+
 # the receiver's slew axis against the driver's slowest edge
 
 def test_hdr_slews_reach_the_shd_transition_at_ss(tmp_path):

@@ -46,13 +46,13 @@ def liberty(args):
 def models_verilog(args):
     from timingstrip.characterize import liberty as reader, verilog
 
-    parsed = reader.parse(Path(args.lib).read_text())
+    parsed = reader.read(args.lib)
+    loads = {group["name"]: getattr(cells.module(group["name"]), "DESIGN_LOAD_PF", None)
+             for group in reader.groups(parsed, "cell")}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for group in reader.groups(parsed, "cell"):
-        name = group["name"]
-        load = getattr(cells.module(name), "DESIGN_LOAD_PF", 0.0)
-        (out / f"{name}.v").write_text(verilog.module(group, load, "python -m timingstrip verilog"))
+    for name, text in verilog.modules(parsed, loads, "python -m timingstrip verilog").items():
+        (out / f"{name}.v").write_text(text)
         print(f"{name}: {out / (name + '.v')}")
 
 

@@ -3,7 +3,10 @@ from timingstrip.characterize.liberty import groups, table
 
 
 def _specify_entry(timing, kind, load_pf):
-    """The table entry at the smallest slew and the load nearest load_pf; it must be positive."""
+    """The table entry at the smallest slew and the load nearest load_pf; it must be positive.
+    A receiver with hysteresis has negative delays at large slews, which a specify block cannot hold."""
+    if load_pf is None:
+        raise CharacterizeError("the cell has timing arcs but no design load")
     (_, loads), values = table(timing, kind)
     column = min(range(len(loads)), key=lambda j: (abs(loads[j] - load_pf), j))
     value = values[0][column]
@@ -12,8 +15,21 @@ def _specify_entry(timing, kind, load_pf):
     return value, loads[column]
 
 
+def modules(library, loads, generator):
+    """Verilog model of every cell of a Liberty library by name, each at its own design load."""
+    found = {}
+    for cell in groups(library, "cell"):
+        name = cell["name"]
+        try:
+            found[name] = module(cell, loads.get(name), generator)
+        except CharacterizeError as error:
+            raise CharacterizeError(f"{name}: {error}") from None
+    return found
+
+
 def module(cell, load_pf, generator):
-    """Verilog model of one Liberty cell, with power pins under USE_POWER_PINS."""
+    """Verilog model of one Liberty cell, with power pins under USE_POWER_PINS; load_pf is the
+    cell's design load, None for a cell without timing arcs."""
     name = cell["name"]
     supplies = [g["name"] for g in groups(cell, "pg_pin")]
     pins = groups(cell, "pin")
