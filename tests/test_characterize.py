@@ -388,6 +388,85 @@ def test_verilog_each_cell_at_its_own_load(small, receiver):
         verilog.modules(parsed, {"buf_small": 0.2, "fill_small": None}, "x")
 
 
+def test_datasheet_with_the_receiver(receiver):
+    parsed = liberty.parse(liberty.write(receiver, "x"))
+    figures = datasheet.thresholds(CASES / "hdr_thresholds.toml")
+    text = datasheet.write([parsed], {"hdr_rcv_x2": 0.01}, "the test's run", "x", figures)
+    assert re.search(r"A to Y delay rise, 0.01 ns slew, 0.01 pF \(ns\)\n\s+- 0.139\n", text)
+    assert "\n     - -0.150\n" in text
+    assert "Entries below zero" in text
+    assert "come from the test's threshold run." in text
+    assert re.search(r"A at VM- to Y at 50 %, falling \(ns\)\n\s+- 0.250\n", text)
+
+    # 80.355 um of chain over 42.44 um of shd_buf_x8 and 44.46 um of hdr_rcv_x2
+    assert re.search(r"tapered chain of 1, 3.2, 10.5 and 34 kit units\n\s+- 80.4\n\s+- 0.92\n", text)
+    assert re.search(r"six-stage tapered buffer\n\s+- 4400\n\s+- 2.3 \(as printed\)", text)
+    assert re.search(r"hdr_rcv_x2\n\s+- 44.5\n", text)
+
+    # without threshold figures the tables stay and the threshold table is left out
+    text = datasheet.write([parsed], {"hdr_rcv_x2": 0.01}, "the test's run", "x")
+    assert "VM+" not in text and "total transistor width" in text
+    with pytest.raises(CharacterizeError, match="no design load"):
+        datasheet.write([parsed], {}, "the test's run", "x")
+
+
+def test_datasheet_without_the_receiver(small):
+    parsed = liberty.parse(liberty.write(small, "x"))
+    text = datasheet.write([parsed], {"buf_small": 0.2}, "the test's run", "x")
+    assert "hdr_rcv_x2" not in text and "total transistor width" not in text and "below zero" not in text
+    figures = datasheet.thresholds(CASES / "hdr_thresholds.toml")
+    with pytest.raises(CharacterizeError, match="not in the Liberty files"):
+        datasheet.write([parsed], {"buf_small": 0.2}, "the test's run", "x", figures)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vm_fall_v = 1.1\n", "", "needs exactly"),
+    ("delay_rise_ns = 0.2", "delay_rise_ns = \"0.2\"", "not a number"),
+    ("delay_rise_ns = 0.2", "delay_rise_ns = nan", "not a number"),
+    ("delay_rise_ns = 0.2", "delay_rise_ns = 0.2\nslew_ns = 0.6", "needs exactly"),
+    ('run = "the test\'s threshold run"\n', "", "no run"),
+    ("[tt_027C_1v80]", "[tt_027C_1v80", "cannot read"),
+])
+def test_garbled_thresholds(tmp_path, old, new, message):
+    text = (CASES / "hdr_thresholds.toml").read_text()
+    assert old in text
+    path = tmp_path / "figures.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(CharacterizeError, match=message):
+        datasheet.thresholds(path)
+    with pytest.raises(CharacterizeError, match="cannot read"):
+        datasheet.thresholds(tmp_path / "none.toml")
+
+
+def test_thresholds_at_every_corner(receiver):
+    parsed = liberty.parse(liberty.write(receiver, "x"))
+    receiver["name"] = "hdr__ss_125C_1v60"
+    receiver["corner"] = {"name": "ss_125C_1v60", "process": "ss", "vdd": 1.6, "temp": 125}
+    slow = liberty.parse(liberty.write(receiver, "x"))
+    figures = datasheet.thresholds(CASES / "hdr_thresholds.toml")
+    with pytest.raises(CharacterizeError, match="missing at ss_125C_1v60"):
+        datasheet.write([parsed, slow], {"hdr_rcv_x2": 0.01}, "the test's run", "x", figures)
+    run_name, by_corner = figures
+    both = (run_name, {**by_corner, "ss_125C_1v60": by_corner["tt_027C_1v80"]})
+    assert "VM+" in datasheet.write([parsed, slow], {"hdr_rcv_x2": 0.01}, "the test's run", "x", both)
+    with pytest.raises(CharacterizeError, match="at tt_027C_1v80, which no Liberty file holds"):
+        datasheet.write([slow], {"hdr_rcv_x2": 0.01}, "the test's run", "x", both)
+
+
+def test_system_widths_from_the_netlists(tmp_path):
+    widths = datasheet.system_widths()
+    assert widths["chain"] == pytest.approx((1 + 3.2 + 10.5 + 34) * (0.65 + 1.0))
+    # hdr_rcv_x2: QU, QD, the arming latch, the delay element, the steering gate and the keeper
+    qu_qd = 0.65 * 10 + 0.42 * 2 + 0.42 + 1 * 6
+    latch = 2 + 2 + 0.42 + 0.42 + 2 + 2 + 0.42 + 0.42
+    delay = 0.42 + 0.42 + 0.65 + 1
+    steering = 3 * 0.65 * 3 + 2 + 6 + 3
+    keeper = 4 * 0.42
+    assert widths["hdr_rcv_x2"] == pytest.approx(qu_qd + latch + delay + steering + keeper)
+    with pytest.raises(CharacterizeError, match="schematic missing"):
+        datasheet.system_widths(tmp_path)
+
+
 # the receiver's slew axis against the driver's slowest edge
 
 def test_hdr_slews_reach_the_shd_transition_at_ss(tmp_path):

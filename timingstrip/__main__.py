@@ -59,9 +59,11 @@ def models_verilog(args):
 def datasheet(args):
     from timingstrip.characterize import datasheet as sheet, liberty as reader
 
-    libraries = [reader.parse(Path(path).read_text()) for path in args.libs]
-    loads = {name: getattr(cells.module(name), "DESIGN_LOAD_PF", 0.0) for name in cells.CELLS}
-    text = sheet.write(libraries, loads, args.made_by, "python -m timingstrip datasheet")
+    libraries = [reader.read(path) for path in args.libs]
+    names = [group["name"] for group in reader.groups(libraries[0], "cell") if reader.groups(group, "pin")]
+    loads = {name: getattr(cells.module(name), "DESIGN_LOAD_PF", None) for name in names}
+    receiver = sheet.thresholds(args.hdr_thresholds) if args.hdr_thresholds else None
+    text = sheet.write(libraries, loads, args.made_by, "python -m timingstrip datasheet", receiver)
     Path(args.out).write_text(text)
     print(f"datasheet: {args.out}")
 
@@ -95,6 +97,7 @@ def main(argv=None):
     step = steps.add_parser("datasheet", help="write the datasheet from Liberty files")
     step.add_argument("--run", dest="made_by", required=True, help="the characterisation run that wrote the files")
     step.add_argument("--out", default="doc/datasheet.rst")
+    step.add_argument("--hdr-thresholds", help="TOML file of hdr_rcv_x2's thresholds and the delays from them")
     step.add_argument("libs", nargs="+")
     step.set_defaults(run=datasheet)
     args = parser.parse_args(argv)

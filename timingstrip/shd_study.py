@@ -247,9 +247,9 @@ def lef_area(text, cell):
     return float(found.group(1)) * float(found.group(2))
 
 
-def chain_width():
+def chain_width(bench=STAGE_BENCH):
     return sum(w * m for name in ("xn1", "xp1", "xn2", "xp2", "xn3", "xp3", "xn4", "xp4")
-               for w, _, m in [chain_stage(name)])
+               for w, _, m in [chain_stage(name, bench)])
 
 
 def sizes():
