@@ -34,7 +34,7 @@ First reading
      - Characterisation with one ngspice process per point breaks the CI budget.
      - high
      - One process per cell, arc or constraint and corner, with points stepped by ``alter``.
-     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). The same commit on two cores (``taskset -c 0,1``, ``nproc`` 2) took 251 s for ``make lib`` and 1366 s in all, pytest 705 s and ``signoff run`` 315 s of it, and ended ``SIGNOFF OPEN`` with exit 0 (clean-clone ``.ci/run`` of 2026-12-20).
+     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. The same test adds hdr_rcv_x2, which has no pulse-width constraint, and requires four more processes (leakage and the arc A to Y at each corner), again with all 50 runs of the arc in one. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). The same commit on two cores (``taskset -c 0,1``, ``nproc`` 2) took 251 s for ``make lib`` and 1366 s in all, pytest 705 s and ``signoff run`` 315 s of it, and ended ``SIGNOFF OPEN`` with exit 0 (clean-clone ``.ci/run`` of 2026-12-20).
    * - 5
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - Partly built. The characteriser uses the straight ramp and the solver options of signoff's own arc runs, and ``signoff run --only arcs`` agrees with shd_buf_x8's delay and slew tables within 0.1 ps at its checked points at both CI corners (clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce). The Verilog writer takes each ``specify`` delay from the smallest-slew entry at the design load and refuses one that is not positive (``tests/test_characterize.py::test_verilog_refuses_a_negative_entry``). The HDR's tables, whose 50 % delay crosses zero, and the step-size test at that entry wait for hdr_rcv_x2.
+     - Partly built. The characteriser uses the straight ramp and the solver options of signoff's own arc runs, and ``signoff run --only arcs`` agrees with shd_buf_x8's delay and slew tables within 0.1 ps at its checked points at both CI corners (clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce). The Verilog writer takes each ``specify`` delay from the smallest-slew entry at the design load and refuses one that is not positive (``tests/test_characterize.py::test_verilog_refuses_a_negative_entry``). hdr_rcv_x2's slew axis reaches 0.8 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``::test_hdr_slews_reach_the_shd_transition_at_ss``). ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``), and on the schematic at tt a delay of -0.115 ns rising and -0.150 ns falling at 2.5 ns and 2 fF agrees within 0.5 ps with the crossings read one by one with a 1 ps step (``::test_negative_delay_against_its_crossings``). On the schematic at tt the table itself has no negative entry, so its entry nearest zero is cell_fall at 0.01 ns and 2 fF, 38.871 ps with the 5 ps step against 38.865 ps with 1 ps (``::test_step_size_at_the_entry_nearest_zero``); the check that the sign changes inside the table is a listed miss in ``README.md``. These figures come from the pytest run of 2026-12-20 on the schematic, and the tables after extraction wait for hdr_rcv_x2's layout.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium

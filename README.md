@@ -13,13 +13,15 @@ On a fresh machine, from the project root:
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
-`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them.
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run (`tests/cases/hdr_thresholds.toml` shows the form). Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
 
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
 
 ## Characterisation
 
 `make lib` runs the characteriser in `timingstrip/characterize/` on the netlists that `signoff extract` writes, with the kit's `sky130.lib.spice` and the solver options that `signoff` uses for its own arc runs. It starts one ngspice process per cell and corner for leakage, one per arc, and one per pulse-width constraint (high and low), and steps the table points and bisections inside each process. The 5 by 5 tables of `shd_buf_x8` span input slews (20 % to 80 %) of 0.01 to 1.5 ns and loads of 5 fF to 0.5 pF, twice the design load. Each edge is simulated from the DC state before it, and internal energy is the supplies' energy in the edge's window, less leakage and less the charge put into the load on a rising output. A failed measure, a missing result, an output that has not reached its rail when its window closes and any unread `ts:` line stop the run.
+
+The receiver `hdr_rcv_x2` has no layout yet, so it is characterised only in the tests, on its schematic. Its tables span input slews of 0.01 to 0.8 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative on slow ramps. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. On the schematic at tt every entry of the table is still positive, 0.087 ns rising and 0.052 ns falling at 0.8 ns and 2 fF (`tests/test_characterize.py::test_hdr_liberty_on_the_schematic` of 2026-12-20). The characteriser's arc on the same schematic at slews of 0.8 to 6 ns crossed zero between 1.5 and 2.5 ns rising (0.016 and -0.115 ns) and between 0.8 and 1.5 ns falling (0.052 and -0.020 ns) at 2 fF, in a run of 2026-12-20 outside the tests. The arming latch settles within 1.9 ns of the end of the input ramp on the schematic at ss and 125 C, inside the 3 ns that the cell's window allows (`::test_hdr_window_holds_the_latch_at_ss`). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them"), so the bench `shd_mpw` stands in: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
 
@@ -61,7 +63,7 @@ min_pulse_width of A is the longer of the shortest pulse that gives a full Y pul
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
-| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, and the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json` |
+| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, and the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, and garbled threshold files |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
@@ -71,6 +73,7 @@ A case that fails stays in the suite and is listed here; it does not fail CI.
 | test | what misses |
 |---|---|
 | `tests/test_shd_benches.py::test_full_pulses_at_tt`, `::test_full_pulse_limit` | on the schematic of `shd_buf_x8` at tt, the rising drive window ends before Y at 0.5 pF reaches 90 % of VDD, so no full high pulse exists; after extraction the window covers it at both CI corners (rows `shd_window_rise` and `shd_full_high`). The bisection is checked at ss by `::test_full_pulse_limit_at_ss` |
+| `tests/test_characterize.py::test_entry_nearest_zero_is_inside_the_table` | on the schematic of `hdr_rcv_x2` at tt the delay does not change sign inside the table: the entry nearest zero is cell_fall at 0.01 ns and 2 fF (0.039 ns), and the delays at 0.8 ns, the largest slew, are still 0.087 ns rising and 0.052 ns falling at 2 fF |
 
 ## Faults
 
