@@ -679,6 +679,17 @@ def test_hdr_liberty_on_the_schematic(hdr_at_tt):
     assert "hdr_rcv_x2\n----------" in datasheet.write([parsed], {"hdr_rcv_x2": 0.01}, "the test's run", "x")
 
 
+def test_hdr_arc_at_ss(tmp_path):
+    """The arc at the table's extreme slews and loads on the schematic at ss, with every edge's
+    output on its rails at both ends of its window."""
+    hdr = hdr_model()
+    corners = replace(hdr, slews=(hdr.slews[0], hdr.slews[-1]), loads=(hdr.loads[0], hdr.loads[-1]))
+    arc = run.execute(run.Job("hdr_rcv_x2", "arc", SS.name, "A", "Y"), corners, SS, tmp_path, HDR_SCHEMATIC)
+    print(f"cell_rise {arc['cell_rise']}, cell_fall {arc['cell_fall']} ns")
+    for kind in ("cell_rise", "cell_fall"):
+        assert all(row[0] < row[1] for row in arc[kind])
+
+
 def test_step_size_at_the_entry_nearest_zero(hdr_at_tt, tmp_path):
     """The entry nearest zero again with a 1 ps step, within the rebuilt check's 0.5 ps."""
     hdr, arc, _ = hdr_at_tt
