@@ -701,9 +701,6 @@ def test_step_size_at_the_entry_nearest_zero(hdr_at_tt, tmp_path):
     assert abs(fine[kind][0][0] - arc[kind][i][j]) < 0.5e-3
 
 
-@pytest.mark.xfail(strict=True, reason="on the schematic at tt every delay of the table is positive: at 0.8 ns "
-                   "and 2 fF cell_rise is 0.087 ns and cell_fall 0.052 ns, and they cross zero near 1.6 and 1.3 ns "
-                   "of slew, past the axis's 0.8 ns")
 def test_entry_nearest_zero_is_inside_the_table(hdr_at_tt):
     _, arc, _ = hdr_at_tt
     kind, i, j = nearest_zero(arc)

@@ -73,7 +73,6 @@ A case that fails stays in the suite and is listed here; it does not fail CI.
 | test | what misses |
 |---|---|
 | `tests/test_shd_benches.py::test_full_pulses_at_tt`, `::test_full_pulse_limit` | on the schematic of `shd_buf_x8` at tt, the rising drive window ends before Y at 0.5 pF reaches 90 % of VDD, so no full high pulse exists; after extraction the window covers it at both CI corners (rows `shd_window_rise` and `shd_full_high`). The bisection is checked at ss by `::test_full_pulse_limit_at_ss` |
-| `tests/test_characterize.py::test_entry_nearest_zero_is_inside_the_table` | on the schematic of `hdr_rcv_x2` at tt the delay does not change sign inside the table: the entry nearest zero is cell_fall at 0.01 ns and 2 fF (0.039 ns), and the delays at 0.8 ns, the largest slew, are still 0.087 ns rising and 0.052 ns falling at 2 fF |
 
 ## Faults
 
