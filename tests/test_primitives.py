@@ -99,6 +99,24 @@ def test_placement_that_does_not_fit_the_schematic_raises(table, columns, messag
         Half(table, devices, columns, 0.235, 1.5, 0.135)
 
 
+def test_folded_device_is_drawn_at_a_part_of_its_width(table):
+    devices = {m.name: m for m in parse(TWO)["two"].mos}
+    columns = [Column("a", n="xn", p="xp")] + [Column(f"b{k}", n="xn") for k in range(3)]
+    half = Half(table, devices, columns, 0.235, 1.5, 0.135, folds={"xn": 2})
+    widths = [f.width for f in half.fingers_of("n")]
+    assert widths == [pytest.approx(0.35)] * 4
+    assert sum(widths) == pytest.approx(devices["xn"].w * devices["xn"].m)
+    with pytest.raises(ValueError, match="2 fingers of xn, the schematic 2 folded 2 times"):
+        Half(table, devices, columns[:2], 0.235, 1.5, 0.135, folds={"xn": 2})
+
+
+def test_fold_off_the_grid_raises(table):
+    devices = {m.name: m for m in parse(TWO)["two"].mos}
+    columns = [Column("a", n="xn", p="xp")] + [Column(f"b{k}", n="xn") for k in range(5)]
+    with pytest.raises(ValueError, match="off the grid"):
+        Half(table, devices, columns, 0.235, 1.5, 0.135, folds={"xn": 3})
+
+
 def test_router_goes_round_another_net(table):
     router = Router(table, 0, 0, 5, 2.72)
     one, two, wall = (0.5, 0.3, 0.67, 1.0), (3.0, 0.3, 3.17, 1.0), (1.5, 0.0, 1.67, 2.6)

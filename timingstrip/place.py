@@ -24,10 +24,14 @@ class Column:
 
 
 class Half:
-    """Fingers of one half placed in columns, in coordinates that run from the outer rail inwards."""
+    """Fingers of one half placed in columns, in coordinates that run from the outer rail inwards.
 
-    def __init__(self, rules, devices, columns, n_base, p_base, start, pins=None, most=None, bounds=None):
+    folds draws each finger of a device as that many fingers of a part of its width, for a device
+    wider than its row; the extracted fingers are parallel and LVS merges them."""
+
+    def __init__(self, rules, devices, columns, n_base, p_base, start, pins=None, most=None, bounds=None, folds=None):
         self.rules = rules
+        self.folds = folds or {}
         self.most = most
         self.bounds = bounds
         self.start = start
@@ -47,10 +51,14 @@ class Half:
         if mos.kind[0] != row:
             raise ValueError(f"{name} is a {mos.kind}, placed in the {row} row")
         used[name] = used.get(name, 0) + 1
-        if used[name] > mos.m:
-            raise ValueError(f"the placement has more fingers of {name} than its m = {mos.m}")
+        fold = self.folds.get(name, 1)
+        if used[name] > mos.m * fold:
+            raise ValueError(f"the placement has more fingers of {name} than its m = {mos.m} times its fold {fold}")
+        width = round(mos.w / fold, 6)
+        if abs(width / self.rules.grid - round(width / self.rules.grid)) > 1e-6:
+            raise ValueError(f"{name} folded {fold} times is {width} um wide, off the grid")
         vt = "hvt" if mos.device.endswith("_hvt") else "std"
-        finger = Finger(name, mos.kind, vt, mos.gate, mos.drain, mos.source, mos.l, mos.w, base=self.base[row])
+        finger = Finger(name, mos.kind, vt, mos.gate, mos.drain, mos.source, mos.l, width, base=self.base[row])
         finger.mos = mos
         return finger
 
@@ -98,8 +106,9 @@ class Half:
                 elif row == "p" and column.line:
                     line_before[row] = True
         for name, mos in devices.items():
-            if used.get(name, 0) != mos.m:
-                raise ValueError(f"the placement has {used.get(name, 0)} fingers of {name}, the schematic {mos.m}")
+            if used.get(name, 0) != mos.m * self.folds.get(name, 1):
+                raise ValueError(f"the placement has {used.get(name, 0)} fingers of {name}, the schematic {mos.m}"
+                                 + (f" folded {self.folds[name]} times" if name in self.folds else ""))
         for row in ROWS:
             self._orient(row, chains[row])
 
