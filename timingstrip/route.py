@@ -324,16 +324,36 @@ class Router:
             path = self._search(tree, goals, grid, hard, soft, prefix, own + made)
             if path is None:
                 raise RouteError(f"{net}: no route to {[left[k] for k in sorted(set(goals.values()))]}")
+            new = self._shapes(path, xs, ys, hard)
+            # the search keeps a cut clear of the cuts already made, not of an earlier one on its
+            # own path; such a path is refused and sought again without the later cut's place
+            crowded = self._crowded(new)
+            if crowded:
+                layer, box = crowded
+                self._mark(hard[layer], box, self.size[layer] + self.space[layer])
+                continue
             reached = goals[path[-1]]
             tree.update(path)
             tree.update(nodes(left[reached]))
-            new = self._shapes(path, xs, ys, hard)
             for layer, box in new:
                 if layer in self.cuts:
                     self._mark(hard[layer], box, self.size[layer] + self.space[layer])
             made += new
             del left[reached]
         return made
+
+    def _crowded(self, shapes):
+        """The later of the first two cuts of one kind among shapes that are closer than their space."""
+        cuts = [(layer, box) for layer, box in shapes if layer in self.cuts]
+        for k, (layer, box) in enumerate(cuts):
+            for other, earlier in cuts[:k]:
+                if other != layer:
+                    continue
+                dx = max(0.0, earlier[0] - box[2], box[0] - earlier[2])
+                dy = max(0.0, earlier[1] - box[3], box[1] - earlier[3])
+                if dx * dx + dy * dy < self.space[layer] ** 2 - 1e-9:
+                    return layer, box
+        return None
 
     def _lattice(self, x, y):
         return (int(round((y - self.area[1]) / self.grid)), int(round((x - self.area[0]) / self.grid)))
