@@ -184,6 +184,9 @@ def implants(cell, rules, halves, gaps):
     for half, mirror in halves:
         for standard in _standard_runs(half):
             x1, x2 = min(f.x for f in standard) - space, max(f.right_edge for f in standard) + space
+            # a notch near a side of the cell reaches it rather than leave hvtp narrower than hvtp.1
+            x1 = 0.0 if x1 < rules["hvtp.1"] - 1e-9 else x1
+            x2 = width if width - x2 < rules["hvtp.1"] - 1e-9 else x2
             top = max(f.top for f in standard) + space
             notches.append((x1, x2, height - top, height - bottom) if mirror else (x1, x2, bottom, top))
     edges = sorted({0.0, width} | {v for n in notches for v in n[:2]})
@@ -311,15 +314,30 @@ def close(cell, rules, router):
             if kind == layer:
                 shapes.setdefault(net, []).append(box)
         grow = nm(space / 2)
+        regions = {net: db.Region([db.Box(nm(b[0]), nm(b[1]), nm(b[2]), nm(b[3])) for b in boxes]).merged()
+                   for net, boxes in shapes.items()}
         for net, boxes in shapes.items():
-            region = db.Region([db.Box(nm(b[0]), nm(b[1]), nm(b[2]), nm(b[3])) for b in boxes]).merged()
+            region = regions[net]
             filled = region.sized(grow).sized(-grow) - region
             # two small shapes that meet diagonally leave a neck narrower than the layer's width
             # between their inner corners; the box around both fills it
             for hull in necks(boxes, widths[layer], space):
                 filled.insert(db.Box(*(nm(v) for v in hull)))
-            if not filled.is_empty():
-                cell.cell.shapes(cell.index(layer)).insert(filled)
+            if filled.is_empty():
+                continue
+            # a fill that would come nearer than the space to another net is left out: the inner
+            # corner that it would round off is no violation
+            others = db.Region()
+            for other, shape in regions.items():
+                if other != net:
+                    others += shape
+            kept = db.Region()
+            for piece in filled.merged().each():
+                alone = db.Region(piece)
+                if alone.separation_check(others, nm(space)).is_empty() and alone.interacting(others).is_empty():
+                    kept.insert(piece)
+            if not kept.is_empty():
+                cell.cell.shapes(cell.index(layer)).insert(kept)
 
 
 def necks(boxes, width, space, small=0.42):
