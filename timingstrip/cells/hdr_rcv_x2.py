@@ -1,0 +1,135 @@
+from timingstrip import halves
+from timingstrip.place import Column, Half
+
+LEF_CLASS = "CORE"
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
+# internal nets labelled for probes
+PROBES = ("qu", "qd", "s", "sd")
+
+# the nfets of the arming latch are 1 um wide, more than an n row holds, so each finger is drawn
+# as two of half the width
+FOLDS = {"xlan": 2, "xlbn": 2}
+
+# input stages on A, keeper and delay element; the long devices of QD and QU sit at the left end
+# of the row of gates on A, and the keeper's long pair beside it on the right
+LOWER = (
+    [
+        Column("l1", n="xqdn", p="xqup"),
+        Column("l2", n="xqun", p="xqup"),
+    ]
+    + [Column(f"qb{k}", n="xqun", p="xqdp") for k in range(6)]
+    + [Column(f"qa{k}", n="xqun") for k in range(3)]
+    + [
+        Column("f", n="xfn", p="xfp"),
+        Column("k", n="xkn", p="xkp"),
+        Column("e1", n="xe1n", p="xe1p"),
+        Column("e2", n="xe2n", p="xe2p"),
+    ]
+)
+
+# steering gate over the input stages, so that qu and qd rise straight to it, then the arming
+# latch and its inverter
+UPPER = (
+    [Column(f"d{k}", n="xsan", p="xsap" if k < 2 else None) for k in range(3)]
+    + [Column(f"u{k}", n="xscn", p="xscp") for k in range(3)]
+    + [Column(f"s{k}", n="xsbn" if k < 3 else None, p="xsbp") for k in range(6)]
+    + [Column(f"lb{k}", n="xlbn", p="xlbp" if k >= 2 else None) for k in range(4)]
+    + [Column(f"ld{k}", n="xlan", p="xlap" if k == 0 else None) for k in range(4)]
+    + [
+        Column("lc0", n="xlcn", p="xlcp"),
+        Column("lc1", p="xlcp"),
+        Column("li", n="xlin", p="xlip"),
+    ]
+)
+
+# pins on the hd track grid, each near the first x given and in the rows given
+PINS = {"A": ("qb2", range(2, 5)), "Y": ("s2", range(9, 14))}
+
+
+def _place(rules, devices):
+    """Both halves, with the pfets of the upper half as wide as the lower ones leave room for."""
+    chosen = halves.split(devices, LOWER, UPPER)
+    n_base = rules.t("nfet_bottom")
+    start = max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"])
+    bounds = halves.bounds(rules)
+
+    lower_base = rules.t("well_bottom") + rules["difftap.8"]
+    lower = Half(rules, chosen["lower"], LOWER, n_base, lower_base, start, bounds=bounds, folds=FOLDS)
+
+    # upper pfets end a poly space short of the end caps of the lower ones and, their diffusion
+    # mirrored, a diffusion space short of the lower diffusion
+    height = rules.t("height")
+    lower_top = max(f.top for f in lower.fingers_of("p"))
+    p_top = min(height - lower_top - rules["difftap.3"],
+                height - lower_top - 2 * rules["poly.8"] - rules["poly.2"])
+    upper_base = round(p_top - max(m.w for m in chosen["upper"].values() if m.kind == "pfet"), 6)
+    if upper_base < lower_base - 1e-9:
+        raise ValueError(f"the upper pfets start at {upper_base}, inside the well's enclosure")
+    upper = Half(rules, chosen["upper"], UPPER, n_base, upper_base, start, bounds=bounds, folds=FOLDS)
+    return lower, upper
+
+
+def _gates(layout, straps, stubs, single):
+    """Gates joined along the contact row, gates of one row drawn on to it, and lone contacts."""
+    halves.through(layout)
+    for column, row in stubs:
+        layout.stub(column, row, layout.gap)
+    for first, last, net in straps:
+        layout.strap(first, last, net)
+    for column, net in single:
+        layout.contact(net, layout.half.centre[column], layout.gap)
+
+
+def _apart(layout, left, right):
+    """Centres of the gate contacts of two neighbouring columns, each moved off its gate by as
+    much as keeps their li1 and poly pads a space apart."""
+    rules = layout.rules
+    size = rules["licon.1"]
+    apart = max(size + 2 * rules["li.5"] + rules["li.3"], size + 2 * rules["licon.8"] + rules["poly.2"])
+    one, other = layout.half.centre[left], layout.half.centre[right]
+    shift = max(0.0, apart - (other - one)) / 2
+    shift = rules.grid * -(-round(shift / rules.grid, 6) // 1)
+    return round(one - shift, 6), round(other + shift, 6)
+
+
+def _lower(layout):
+    rules = layout.rules
+    half = layout.half
+    width, gap = rules["poly.1a"], layout.gap
+
+    # every gate on A joined along the contact row, contacted between every other pair of columns
+    # and the contacts joined in li1, so that the poly carries no current far
+    names = ["l1", "l2"] + [f"qb{k}" for k in range(6)] + [f"qa{k}" for k in range(3)]
+    _gates(layout, [], [(f"qa{k}", "n") for k in range(3)], [("f", "yb"), ("e2", "e1")])
+    for x, net in zip(_apart(layout, "k", "e1"), ("Y", "s")):
+        layout.contact(net, x, gap)
+    layout.rect("poly", half.centre[names[0]] - width / 2, gap - width / 2, half.centre[names[-1]] + width / 2,
+                gap + width / 2)
+    # the poly under the pfets on A is filled up to their end caps, so that no notch is left
+    # between the end caps, the contact pads and the strap
+    wide = [layout.finger(name, "p") for name in names if "p" in half.fingers[name]]
+    layout.rect("poly", wide[0].x, gap - width / 2, wide[-1].right_edge, wide[0].base - rules["poly.8"])
+    boxes = [layout.contact("A", (half.centre[one] + half.centre[other]) / 2, gap)
+             for one, other in zip(names[::2], names[1::2])]
+    bar = (boxes[0][0], boxes[0][1], boxes[-1][2], boxes[-1][3])
+    layout.li1(bar, "A", terminal=False)
+    pads = [shape for terminal in layout.terminals.pop("A") for shape in terminal[1:]]
+    layout.terminals["A"] = [[("li1", layout.outer(bar))] + pads]
+
+
+def _upper(layout):
+    stubs = [("d2", "n"), ("lb0", "n"), ("lb1", "n"), ("ld1", "n"), ("ld2", "n"), ("ld3", "n"),
+             ("s3", "p"), ("s4", "p"), ("s5", "p"), ("lc1", "p")]
+    straps = [("d0", "d2", "qd"), ("u0", "u2", "qu"), ("s0", "s5", "sd"), ("lb0", "lb3", "sb"), ("ld0", "ld3", "qd"),
+              ("lc0", "lc1", "qu")]
+    _gates(layout, straps, stubs, [("li", "s")])
+
+
+def draw(rules, netlist, log=None):
+    devices = {m.name: m for m in netlist.mos}
+    lower, upper = _place(rules, devices)
+    gap = halves.gap_centre(rules)
+    cell, router, terminals, joined = halves.start(rules, "hdr_rcv_x2", [(lower, False, _lower), (upper, True, _upper)],
+                                                   {False: gap, True: gap}, log)
+    halves.finish(cell, rules, router, terminals, joined, PINS, {**lower.centre, **upper.centre}, PROBES)
+    return cell
