@@ -2,6 +2,8 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/timingstrip.toml
+# every cell unless named, as a fault's build does for the one cell that its patch touches
+CELLS ?=
 
 .PHONY: all setup gds extract lef lib verilog views signoff study test clean
 
@@ -19,10 +21,10 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 gds: setup
-	$(call timed,gds,$(PYTHON) -m timingstrip gds --out build/gds)
+	$(call timed,gds,$(PYTHON) -m timingstrip gds --out build/gds $(CELLS))
 
 extract: gds
-	$(call timed,extract,signoff extract $(CONFIG))
+	$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
 
 lef: gds
 	$(call timed,lef,$(PYTHON) -m timingstrip lef --gds build/gds --out build/lef)

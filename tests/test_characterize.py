@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from timingstrip import ROOT, spice
-from timingstrip.characterize import CharacterizeError, datasheet, decks, library, liberty, model, pulsecheck, run, verilog
+from timingstrip.characterize import (CharacterizeError, datasheet, decks, energycheck, library, liberty, model,
+                                      pulsecheck, run, verilog)
 from timingstrip.characterize.model import Model
 
 CASES = Path(__file__).parent / "cases"
@@ -591,6 +592,39 @@ def test_pulse_check_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(CharacterizeError, match="SIGNOFF_"):
         pulsecheck.main(["shd_buf_x8"])
+
+
+# energy check with a long window
+
+def test_energy_check_reads_the_small_case(small):
+    text = liberty.write(small, "x")
+    energy, leakage = energycheck.stated(text, "buf_small", "A", "Y")
+    arc = small["cells"][0]["outputs"]["Y"]["arcs"][0]
+    assert energy == {"rise": arc["rise_power"][0][0], "fall": arc["fall_power"][0][0]}
+    assert set(leakage) == {(0,), (1,)}
+    with pytest.raises(CharacterizeError, match="cells named"):
+        energycheck.stated(text, "nocell", "A", "Y")
+    with pytest.raises(CharacterizeError):
+        energycheck.stated(text.replace("rise_power", "rise_pover"), "buf_small", "A", "Y")
+    with pytest.raises(CharacterizeError):
+        energycheck.stated(text[: len(text) // 2], "buf_small", "A", "Y")
+
+
+def test_energy_ratios_keep_each_edge():
+    # unequal energies in both orders, so that a swap of the edges would show
+    assert energycheck.ratios({"rise": 0.2, "fall": 0.1}, {"rise": 0.21, "fall": 0.09}) == \
+        pytest.approx({"rise": 1.05, "fall": 0.9})
+    assert energycheck.ratios({"rise": 0.1, "fall": 0.2}, {"rise": 0.09, "fall": 0.21}) == \
+        pytest.approx({"rise": 0.9, "fall": 1.05})
+    with pytest.raises(CharacterizeError, match="long run"):
+        energycheck.ratios({"rise": 0.0, "fall": 0.2}, {"rise": 0.1, "fall": 0.2})
+
+
+def test_energy_check_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(CharacterizeError, match="SIGNOFF_"):
+        energycheck.main(["hdr_rcv_x2"])
 
 
 def test_stated_width_is_the_longer_of_the_two():

@@ -11,8 +11,9 @@ FUNCTIONS = {"Y": "A"}
 DESIGN_LOAD_PF = 0.01
 SLEWS_NS = (0.01, 0.05, 0.2, 0.8, 2.5)
 LOADS_PF = (0.002, 0.005, 0.01, 0.025, 0.05)
-# sd of the arming latch is within 5 % of its rail at most 1.89 ns after the ramp ends (schematic, ss 125 C)
-SETTLE_NS = 3.0
+# the arming latch resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C
+# (sd through VDD/2), and the energy of an edge is drawn until then
+SETTLE_NS = 5.0
 # internal nets labelled for probes
 PROBES = ("qu", "qd", "s", "sd")
 

@@ -28,7 +28,7 @@ def _leakage(model, found):
     return {vector: value for vector, value in zip(vectors, values)}
 
 
-def _arc(model, pin, output, figures, leakage):
+def arc(model, pin, output, figures, leakage):
     arc_sense = sense(model.functions[output], pin, model.inputs)
     arc = {"related": pin, "sense": arc_sense, "slews": list(model.slews), "loads": list(model.loads)}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -87,7 +87,7 @@ def assemble(models, results, corner):
                 figures = found.get(f"arc_{pin}_{output}")
                 if figures is None:
                     raise CharacterizeError(f"{model.name}: no arc from {pin} to {output} at {corner.name}")
-                arcs.append(_arc(model, pin, output, figures, leakage))
+                arcs.append(arc(model, pin, output, figures, leakage))
             cell["outputs"][output] = {"function": model.functions[output], "max_capacitance": max(model.loads),
                                        "arcs": arcs}
     return {"name": f"timingstrip__{corner.name}",
