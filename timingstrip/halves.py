@@ -271,10 +271,11 @@ def start(rules, name, halves, gaps, log=None):
     return cell, router, terminals, joined
 
 
-def finish(cell, rules, router, terminals, joined, pins, centres, probes):
+def finish(cell, rules, router, terminals, joined, pins, centres, probes, first=()):
     """Pins, probe labels and supply gates, then every net routed and drawn.
 
-    pins maps a pin to a column, near whose centre it goes, and the track rows it may take."""
+    pins maps a pin to a column, near whose centre it goes, and the track rows it may take.
+    The nets in first are routed in that order ahead of the rest, which follow by name."""
     # pins on the hd grid, wired to their nets by the router
     for net, (column, rows) in pins.items():
         box = template.li1_pin(cell, net, *free_track(router, cell, rules, net, centres[column], rows))
@@ -295,6 +296,7 @@ def finish(cell, rules, router, terminals, joined, pins, centres, probes):
             terminals[net].append([("li1", (0.0, y - half_li, cell.width, y + half_li))])
 
     nets = sorted(net for net in terminals if len(terminals[net]) > 1 and net not in joined)
+    nets = [net for net in first if net in nets] + [net for net in nets if net not in first]
     router.route_all({net: terminals[net] for net in nets})
     router.finish()
     for layer, box, net in router.wires:

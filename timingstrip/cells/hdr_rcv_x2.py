@@ -42,6 +42,10 @@ UPPER = (
     ]
 )
 
+# s is routed first and ly after it. In name order ly takes the way that s needs to the upper
+# n row, and the two rip each other up until the negotiation rounds settle them, which takes minutes
+FIRST = ("s", "ly")
+
 # pins on the hd track grid, each near the first x given and in the rows given
 PINS = {"A": ("qb2", range(2, 5)), "Y": ("s2", range(9, 14))}
 
@@ -131,5 +135,5 @@ def draw(rules, netlist, log=None):
     gap = halves.gap_centre(rules)
     cell, router, terminals, joined = halves.start(rules, "hdr_rcv_x2", [(lower, False, _lower), (upper, True, _upper)],
                                                    {False: gap, True: gap}, log)
-    halves.finish(cell, rules, router, terminals, joined, PINS, {**lower.centre, **upper.centre}, PROBES)
+    halves.finish(cell, rules, router, terminals, joined, PINS, {**lower.centre, **upper.centre}, PROBES, FIRST)
     return cell
