@@ -39,12 +39,12 @@ First reading
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
      - ``hdr_dc`` runs at -40, 27 and 125 C in CI, and VM- is stated per corner.
-     - Not built yet. The locked rows ``hdr_vm_rise`` and ``hdr_hysteresis`` carry the three temperatures.
+     - ``hdr_dc`` on the extracted hdr_rcv_x2 at both CI corners and all three temperatures, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: the hysteresis is least at ss and -40 C (0.172 V against the limit of 0.10 V), where VM- is 0.492 of VDD, below VDD/2, and VM+ is 0.384 of VDD. QD's pull-up is a pfet_01v8. The rows ``hdr_vm_rise``, ``hdr_hysteresis``, ``hdr_vm_fall``, ``hdr_qu_point`` and ``hdr_qd_point`` are met at all six points, and ``doc/hdr_rcv_x2.rst`` gives VM+, VM- and the hysteresis per corner and temperature.
    * - 6
      - The HDR sizing swap moves only one threshold.
      - medium
      - One complementary steering gate, so that pull-up and pull-down never conduct together.
-     - Not built yet. A ``[[fault]]`` on the hysteresis row and the QU and QD rows.
+     - The steering gate is one OAI21, Y = NOT(qd AND (qu OR sd)). ``tests/faults/hdr_sizing_swap.patch`` exchanges the sizing of QU and QD in the schematic and the generator, and its three ``[[fault]]`` entries are caught in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``hdr_hysteresis`` at -0.066 V (ss and -40 C), ``hdr_qu_point`` at 0.710 of VDD and ``hdr_qd_point`` at 0.314 of VDD (tt and 125 C). Both thresholds leave their places, so the swap no longer shows on one threshold only.
    * - 7
      - The clock swap escapes the detection bench.
      - medium
@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - Partly built. The characteriser uses the straight ramp and the solver options of signoff's own arc runs, and ``signoff run --only arcs`` agrees with shd_buf_x8's delay and slew tables within 0.1 ps at its checked points at both CI corners (clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce). The Verilog writer takes each ``specify`` delay from the smallest-slew entry at the design load and refuses one that is not positive (``tests/test_characterize.py::test_verilog_refuses_a_negative_entry``). hdr_rcv_x2's slew axis reaches 0.8 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``::test_hdr_slews_reach_the_shd_transition_at_ss``). ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``), and on the schematic at tt a delay of -0.115 ns rising and -0.150 ns falling at 2.5 ns and 2 fF agrees within 0.5 ps with the crossings read one by one with a 1 ps step (``::test_negative_delay_against_its_crossings``). On the schematic at tt the table itself has no negative entry, so its entry nearest zero is cell_fall at 0.01 ns and 2 fF, 38.871 ps with the 5 ps step against 38.865 ps with 1 ps (``::test_step_size_at_the_entry_nearest_zero``); the check that the sign changes inside the table is a listed miss in ``README.md``. These figures come from the pytest run of 2026-12-20 on the schematic, and the tables after extraction wait for hdr_rcv_x2's layout.
+     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), and its 50 % delay changes sign inside the table at both CI corners after extraction (-36 ps falling at 2.5 ns and 2 fF at tt, -64 ps at ss). In the ``signoff run`` of 2026-12-20 on commit 5d566a2, ``arcs`` agrees with those entries within 0.26 ps at tt and 0.58 ps at ss, and with every other delay and slew of the receiver that it checks within 0.2 ps. On the schematic at tt the entry nearest zero is cell_fall at 2.5 ns and 50 fF, -4.068 ps with the 5 ps step against -3.991 ps with 1 ps, inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.179 ns rising and 0.074 ns falling at 10 fF.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium
@@ -124,7 +124,7 @@ A schematic sweep of an idealised SHD against the tapered chain changed the sizi
      - The system row leaves the HDR too little time.
      - high
      - The HDR has as few inversions as its function allows, and ``shd_stage`` reports the SHD's delay to 30 % and 70 % of VDD.
-     - ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage``. The ``system`` bench waits for hdr_rcv_x2.
+     - The ``system`` bench at both CI corners, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``system_ratio_rise`` is 1.90 at tt and 2.01 at ss, and ``system_ratio_fall`` 1.53 and 1.57, printed beside the reference's 0.92 and listed in ``signoff/pending`` as the study's answer. The A-to-Y path of hdr_rcv_x2 is two inversions (QU or QD, then the steering gate driving Y). shd_buf_x8 alone reaches the receiver's stated thresholds (0.34 and 0.61 of VDD) at 1.07 and 1.11 times the chain's whole delay at tt (figures ``to_vm_ratio_rise`` and ``to_vm_ratio_fall``), so no receiver after it can meet the row at this load. ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage`` are kept.
    * - 17
      - Neither final-stage device met the factor of three to four.
      - medium
@@ -184,7 +184,7 @@ These cases were found by reading the plan, and none was simulated when they wer
    * - S2
      - The HDR output can drop out on a slow edge when the arming latch and the steering gate read QD at different levels.
      - The latch sets above the steering level for VM- and resets below the one for VM+, and ``hdr_dc`` requires exactly one change of Y per ramp.
-     - Not built yet.
+     - ``hdr_single_rise`` and ``hdr_single_fall`` (one change of Y through VDD/2 on each 10 us ramp), ``hdr_arm_set`` and ``hdr_arm_reset`` (the latch sets 13 to 24 mV of A above VM- and resets 12 to 67 mV below VM+) and ``hdr_droop`` (Y leaves its rail by at most 9.9 % of VDD after its change) are met at both CI corners and all three temperatures in the ``signoff run`` of 2026-12-20 on commit 5d566a2. The latch reads qd and qu at other levels than the steering gate, set by its own sizing. ``tests/test_hdr_benches.py`` checks the count on a behavioural cell that changes three times per ramp. An earlier sizing whose steering gate read qu above the latch gave a 36 ns pulse of Y on the slow ramp down at tt (schematic sizing runs of 2026-12-20).
    * - S3
      - min_pulse_width can allow an edge while the opposite final driver is still on, with crowbar charge far over the limit.
      - min_pulse_width is the larger of the full-swing width and the nulling time, with the crowbar and delay limits applied at that width.

@@ -164,12 +164,12 @@ The standard-threshold alternative was tried on the schematic: pfet_01v8 in the 
 Layout
 ------
 
-The cell is 23 sites wide (10.58 x 5.44 um). The lower half holds QU and QD with every gate on A strapped along one contact row, the long devices of both at its left end, then the keeper and the delay element. The upper half holds the steering gate above the input stages, so that qu and qd rise straight to it, then the arming latch and its inverter. The latch's nfets of 1 um are drawn as two fingers of 0.5 um each, because an n row holds at most 0.73 um, so the extracted netlist has 63 devices for the schematic's 26 (LVS merges them). Extraction adds 4.4 fF of wiring to qu, 4.6 fF to qd, 3.7 fF to Y and 2.9 fF to A.
+The cell is 23 sites wide (10.58 x 5.44 um). The lower half holds QU and QD with every gate on A strapped along one contact row, the long devices of both at its left end, then the keeper and the delay element. The upper half holds the steering gate above the input stages, so that qu and qd rise straight to it, then the arming latch and its inverter. The latch's nfets of 1 um are drawn as two fingers of 0.5 um each, because an n row holds at most 0.73 um, so the extracted netlist has 63 devices for the schematic's 26 (LVS merges them). Extraction adds 4.6 fF of wiring to qu, 4.7 fF to qd, 3.8 fF to Y and 2.9 fF to A.
 
 Thresholds
 ----------
 
-``hdr_dc`` ramps A from 0 to VDD in 10 us and back, with 10 fF on Y, on the extracted netlist. VM+ and VM- are the levels of A where Y passes VDD/2, and the QU and QD points are where qu and qd pass VDD/2. The ramp is slow enough that VM+ on it lies 8 mV above that of a 20 us ramp at ss and -40 C, the slowest case. The figures below come from the ``signoff run`` of 2026-12-20 on commit 36dcbac.
+``hdr_dc`` ramps A from 0 to VDD in 10 us and back, with 10 fF on Y, on the extracted netlist. VM+ and VM- are the levels of A where Y passes VDD/2, and the QU and QD points are where qu and qd pass VDD/2. The ramp is slow enough that, on the schematic at ss and -40 C, the slowest case, VM+ on it lies 8 mV above that of a 20 us ramp. The figures below come from the ``signoff run`` of 2026-12-20 on commit 5d566a2.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +212,13 @@ Thresholds
      - 0.710
    * - ss_125C_1v60
      - -40
-     - 0.614
+     - 0.615
      - 0.384
      - 0.787
      - 0.492
      - 0.172
-     - 0.371
-     - 0.492
+     - 0.372
+     - 0.491
    * - ss_125C_1v60
      - 27
      - 0.587
@@ -231,7 +231,7 @@ Thresholds
    * - ss_125C_1v60
      - 125
      - 0.554
-     - 0.347
+     - 0.346
      - 1.056
      - 0.660
      - 0.502
@@ -257,8 +257,8 @@ Slow edges
      - 0.536, 0.286
      - 0.666, 0.442
    * - hdr_rcv_x2 from VM+ and VM- to Y at 50 % (ns)
-     - 0.335, 0.181
-     - 0.484, 0.295
+     - 0.335, 0.182
+     - 0.484, 0.296
    * - hdr_rcv_x2 from the line at 50 % (ns)
      - 0.208, 0.131
      - 0.334, 0.184
@@ -281,29 +281,29 @@ The ``system`` bench times shd_buf_x8, 0.25 pF of line and hdr_rcv_x2 against th
      - ss_125C_1v60
    * - system delay, rising and falling (ns)
      - 0.618, 0.511
-     - 0.932, 0.760
+     - 0.954, 0.761
    * - chain delay, rising and falling (ns)
      - 0.326, 0.335
      - 0.474, 0.486
    * - ratio, rising and falling (row limit 1.0, reference 0.92)
      - 1.90, 1.53
-     - 1.97, 1.57
+     - 2.01, 1.57
    * - shd_buf_x8 to the stated VM+ and VM-, over the chain's delay
      - 1.07, 1.11
      - 1.04, 1.14
    * - input capacitance of shd_buf_x8 and of hdr_rcv_x2 (fF)
-     - 6.2, 27.3
-     - 6.1, 26.0
+     - 6.2, 27.2
+     - 6.1, 25.9
    * - internal energy per cycle, system and chain (fJ)
-     - 1041, 650
-     - 810, 515
+     - 1043, 649
+     - 812, 515
    * - area, shd_buf_x8 plus hdr_rcv_x2 (um2)
      - 142.6
      - 142.6
 
-The stated thresholds are those at tt and 27 C (0.34 and 0.61 of VDD). The rows ``system_ratio_rise`` and ``system_ratio_fall`` miss at both corners and are listed in ``signoff/pending`` as the study's answer. shd_buf_x8 alone reaches the receiver's thresholds later than the chain reaches its 50 % point, so no receiver after it could meet the row at this load, and the receiver's own delay from its threshold adds 0.2 to 0.4 ns. The pair also takes 1.6 times the chain's internal energy, of which the receiver's large input (27 fF, four gates of the skewed input stages) and the slow return of qu and qd are a large share. The chain has no layout, so its area is not given. The reference's system reached 0.92 with a 1.2 um process, 20 pF and 5 V, where the line's own slope is far longer than the receiver's delay.
+The stated thresholds are those at tt and 27 C (0.34 and 0.61 of VDD). The rows ``system_ratio_rise`` and ``system_ratio_fall`` miss at both corners and are listed in ``signoff/pending`` as the study's answer. shd_buf_x8 alone reaches the receiver's thresholds later than the chain reaches its 50 % point, so no receiver after it could meet the row at this load, and the receiver's own delay from its threshold adds 0.14 to 0.46 ns. The pair also takes 1.6 times the chain's internal energy, of which the receiver's large input (27 fF, four gates of the skewed input stages) and the slow return of qu and qd are a large share. The chain has no layout, so its area is not given. The reference's system reached 0.92 with a 1.2 um process, 20 pF and 5 V, where the line's own slope is far longer than the receiver's delay.
 
 Liberty
 -------
 
-The Liberty tables span input slews of 0.01 to 2.5 ns, past the slowest output slew of shd_buf_x8 (0.633 ns at 0.5 pF at ss), and loads of 2 to 50 fF around the design load of 10 fF. The 50 % delay turns negative at 2.5 ns on the falling edge at both corners and on the rising edge at tt, because the cell switches at VM+ or VM- well before A reaches 50 %. The Verilog ``specify`` delays come from the smallest slew at the design load (0.179 ns rising and 0.073 ns falling at tt). signoff's arcs check ends its energy run before the latch has reset at ss, so the bench ``hdr_energy`` simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it.
+The Liberty tables span input slews of 0.01 to 2.5 ns, past the slowest output slew of shd_buf_x8 (0.633 ns at 0.5 pF at ss), and loads of 2 to 50 fF around the design load of 10 fF. The 50 % delay turns negative at 2.5 ns on the falling edge at both corners and on the rising edge at tt, because the cell switches at VM+ or VM- well before A reaches 50 %. The Verilog ``specify`` delays come from the smallest slew at the design load (0.179 ns rising and 0.074 ns falling at tt). signoff's arcs check ends its energy run before the latch has reset at ss, so the bench ``hdr_energy`` simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it.

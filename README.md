@@ -1,6 +1,6 @@
 # timingstrip
 
-timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h` and the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all four (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
+timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h`, the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`) and the hysteresis receiver `hdr_rcv_x2` (`doc/hdr_rcv_x2.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all five (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine, from the project root:
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
-`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run (`tests/cases/hdr_thresholds.toml` shows the form). Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `doc/hdr_thresholds.toml` holds those figures, copied from the logs of `hdr_dc` and `hdr_slow` of the sign-off run that it names. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
 
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
 
@@ -21,7 +21,7 @@ On a fresh machine, from the project root:
 
 `make lib` runs the characteriser in `timingstrip/characterize/` on the netlists that `signoff extract` writes, with the kit's `sky130.lib.spice` and the solver options that `signoff` uses for its own arc runs. It starts one ngspice process per cell and corner for leakage, one per arc, and one per pulse-width constraint (high and low), and steps the table points and bisections inside each process. The 5 by 5 tables of `shd_buf_x8` span input slews (20 % to 80 %) of 0.01 to 1.5 ns and loads of 5 fF to 0.5 pF, twice the design load. Each edge is simulated from the DC state before it, and internal energy is the supplies' energy in the edge's window, less leakage and less the charge put into the load on a rising output. A failed measure, a missing result, an output that has not reached its rail when its window closes and any unread `ts:` line stop the run.
 
-The receiver `hdr_rcv_x2` has no layout yet, so it is characterised only in the tests, on its schematic. Its tables span input slews of 0.01 to 0.8 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative on slow ramps. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. On the schematic at tt every entry of the table is still positive, 0.087 ns rising and 0.052 ns falling at 0.8 ns and 2 fF (`tests/test_characterize.py::test_hdr_liberty_on_the_schematic` of 2026-12-20). The characteriser's arc on the same schematic at slews of 0.8 to 6 ns crossed zero between 1.5 and 2.5 ns rising (0.016 and -0.115 ns) and between 0.8 and 1.5 ns falling (0.052 and -0.020 ns) at 2 fF, in a run of 2026-12-20 outside the tests. The arming latch settles within 1.9 ns of the end of the input ramp on the schematic at ss and 125 C, inside the 3 ns that the cell's window allows (`::test_hdr_window_holds_the_latch_at_ss`). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
+The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `signoff run`'s own energy run ends before that at ss, so the bench `hdr_energy` (`timingstrip/characterize/energycheck.py`) simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it. `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them"), so the bench `shd_mpw` stands in: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
 
@@ -63,7 +63,8 @@ min_pulse_width of A is the longer of the shortest pulse that gives a full Y pul
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
-| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, and the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, and garbled threshold files |
+| `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, and the system's energy against the waveforms and the line's C VDD |
+| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, and garbled threshold files |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
@@ -76,4 +77,4 @@ A case that fails stays in the suite and is listed here; it does not fail CI.
 
 ## Faults
 
-`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. Each patch says in its first lines that it is a deliberate test bug.
+`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. `tests/faults/hdr_sizing_swap.patch` exchanges the sizing of the input stages QU and QD of `hdr_rcv_x2` in the schematic and in the generator; it must fail the hysteresis row and the rows of the QU and QD switching points. Each patch says in its first lines that it is a deliberate test bug. A fault's build draws and extracts only the cell that its patch touches (`make gds extract CELLS=...`), because the copy of the project carries the build of the others.
