@@ -627,6 +627,18 @@ def test_energy_check_needs_signoff(monkeypatch):
         energycheck.main(["hdr_rcv_x2"])
 
 
+def test_signoff_environment_garbled_and_liberty_missing(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_CORNER", "tt_027C_1v80"), ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_HEADER", "h"),
+                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(CharacterizeError, match="SIGNOFF_"):
+        run.signoff_environment()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert run.signoff_environment()[:2] == ("tt_027C_1v80", 1.8)
+    with pytest.raises(CharacterizeError, match="Liberty missing"):
+        run.built_liberty(str(tmp_path / "lib_{corner}.lib"), "tt_027C_1v80")
+
+
 def test_stated_width_is_the_longer_of_the_two():
     assert run.stated_width(0.6, 1.391) == 1.4
     assert run.stated_width(1.391, 0.6) == 1.4

@@ -7,6 +7,7 @@ import pytest
 from timingstrip import ROOT, netlist, shd_study, spice
 from timingstrip.characterize import liberty
 from timingstrip.handcalc import gate_area_ff
+from waves import crossing, read_waves, with_waves
 
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -50,25 +51,6 @@ wrdata current.txt i(vhalf)
 
 def bench(name):
     return (BENCHES / f"{name}.sp").read_text()
-
-
-def with_waves(text, vectors, name="waves.txt"):
-    return text.replace(".endc", f"wrdata {name} {' '.join(vectors)}\n.endc")
-
-
-def read_waves(path, count):
-    data = np.loadtxt(path)
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
-
-
-def crossing(time, values, level, direction, number=1):
-    above = values > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    found = [k for k in edges if (values[k + 1] > values[k]) == (direction > 0)]
-    if len(found) < number:
-        raise AssertionError(f"only {len(found)} crossings of {level}")
-    k = found[number - 1]
-    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
 
 
 def device_line(mos, gate, supply):

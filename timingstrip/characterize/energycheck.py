@@ -1,8 +1,6 @@
 import argparse
 import dataclasses
-import os
 import sys
-from pathlib import Path
 
 from timingstrip import spice
 from timingstrip.characterize import CharacterizeError, decks, liberty, library, model, run
@@ -56,23 +54,13 @@ def main(argv=None):
     parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
     args = parser.parse_args(argv)
 
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+    corner, vdd, header, netlist, folder = run.signoff_environment()
 
     found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
     if len(found.inputs) != 1 or len(found.outputs) != 1:
         raise CharacterizeError(f"{args.cell}: the check is written for one input and one output")
     pin, output = found.inputs[0], found.outputs[0]
-    lib = Path(args.lib.format(corner=corner))
-    if not lib.is_file():
-        raise CharacterizeError(f"{lib}: Liberty missing")
-    energy, leakage = stated(lib.read_text(), args.cell, pin, output)
+    energy, leakage = stated(run.built_liberty(args.lib, corner), args.cell, pin, output)
 
     # the first slew and load of the tables, each edge given LONG_SETTLE_NS
     long = dataclasses.replace(found, settle_ns=LONG_SETTLE_NS, slews=found.slews[:1], loads=found.loads[:1])

@@ -1,7 +1,5 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 from timingstrip import spice
 from timingstrip.characterize import CharacterizeError, decks, liberty, model, run
@@ -37,23 +35,13 @@ def main(argv=None):
     parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
     args = parser.parse_args(argv)
 
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+    corner, vdd, header, netlist, folder = run.signoff_environment()
 
     found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
     functions = found.functions
     if not found.pulse:
         raise CharacterizeError(f"{args.cell} states no min_pulse_width")
-    lib = Path(args.lib.format(corner=corner))
-    if not lib.is_file():
-        raise CharacterizeError(f"{lib}: Liberty missing")
-    lib_text = lib.read_text()
+    lib_text = run.built_liberty(args.lib, corner)
 
     for pin in found.pulse:
         output = found.outputs[0]

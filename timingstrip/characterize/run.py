@@ -68,6 +68,23 @@ def read(text, expected):
     return found
 
 
+def signoff_environment():
+    """(corner, vdd, header, netlist, folder) that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, ValueError) as error:
+        raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+
+
+def built_liberty(pattern, corner):
+    """Text of the Liberty built for a corner, which must exist."""
+    path = Path(pattern.format(corner=corner))
+    if not path.is_file():
+        raise CharacterizeError(f"{path}: Liberty missing")
+    return path.read_text()
+
+
 def stated_width(full_ns, null_ns):
     """min_pulse_width: the shortest full pulse or the nulling time, whichever is longer, rounded
     up to 10 ps with at least 5 ps to spare, so that a pulse of that width is nulled in time."""
