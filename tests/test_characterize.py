@@ -486,8 +486,8 @@ def test_hdr_slews_reach_the_shd_transition_at_ss(tmp_path):
     cut.write_text(committed.read_text()[:len(committed.read_text()) // 2])
     with pytest.raises(CharacterizeError, match="ends early"):
         liberty.read(cut)
-    with pytest.raises(CharacterizeError, match="0 cells named hdr_rcv_x2"):
-        liberty.transitions(liberty.read(committed), "hdr_rcv_x2")
+    with pytest.raises(CharacterizeError, match="0 cells named nocell"):
+        liberty.transitions(liberty.read(committed), "nocell")
 
 
 # negative delays from ngspice's own measure
