@@ -51,18 +51,15 @@ shd_buf_x8
 
 A non-inverting split-path buffer after Secareanu and Friedman, "Low Power Digital CMOS Buffer Systems for Driving Highly Capacitive Interconnect Lines", section II, 34 sites wide (85.1 um2). The rising path is p1, n2, p3 and the falling path n1, p2, n3; a nulling chain turns each edge of A into a pulse on one path, and a weak static path from A holds Y between edges, so Y equals A at DC and at power-up. ``doc/shd_buf_x8.rst`` gives the circuit, the sizing study, the layout and every row at both CI corners. After extraction the cell meets its DC, crowbar, delay, slew and pulse rows, and misses the same-speed ratio (1.26 rising and 1.18 falling at tt against the tapered chain), the energy ratio (1.09) and the input capacitance (6.16 fF against 5 fF), each listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 29335b9). Edges of A must be at least 2.5 ns apart at every corner. Liberty's min_pulse_width of A is the corner's own figure, 1.39 ns high and 1.14 ns low at tt and 2.23 ns and 1.80 ns at ss at the smallest slew, and ``doc/datasheet.rst`` gives the Liberty figures.
 
+hdr_rcv_x2
+----------
+
+A non-inverting receiver for slow edges after section II of the same reference, 23 sites wide (57.6 um2). Y rises when A passes VM+ upward and falls when A passes VM- downward, with VM+ below VM-, so it switches early on both edges. An arming latch set and reset from the outputs of the input stages QU and QD selects the threshold, and one OAI21 steering gate drives Y, two inversions after A. The latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, so Y changes exactly once on a slow ramp. ``doc/hdr_rcv_x2.rst`` gives the circuit, the sizing, the thresholds per corner and temperature, the comparison with kit buf_2 on slow edges and the system against the tapered chain. After extraction the cell meets every ``hdr_dc`` row at both CI corners and -40, 27 and 125 C (least hysteresis 0.172 V at ss and -40 C) and its slow-edge rows, and the system rows miss (1.90 rising and 1.53 falling at tt), listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 5d566a2). A is a 27 fF load.
+
 Planned cells
 -------------
 
 The cells below are not drawn yet. Each has a row in ``signoff/pending``. The rules listed with them come from a second reading of the plan and bind the design when it is built.
-
-hdr_rcv_x2
-~~~~~~~~~~
-
-A non-inverting receiver with hysteresis, after section II of the same reference.
-
-- The arming latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, at every corner. Otherwise a slow edge that lingers between the two levels pulls Y the wrong way and back.
-- ``hdr_dc`` fails unless Y changes exactly once on each slow ramp.
 
 edff_x1
 ~~~~~~~

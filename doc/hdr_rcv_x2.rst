@@ -59,7 +59,7 @@ The latch reads the same qu and qd as the steering gate but at other levels. It 
 Sizing
 ------
 
-The final stage is the steering gate itself, sized like the kit's ``sky130_fd_sc_hd__o21ai_2`` for the nfets and with wider pfets on the rising path, because that path is a stack of two.
+The final stage is the steering gate itself. Its nfets have three fingers of 0.65 um each, one more than the kit's ``sky130_fd_sc_hd__o21ai_2``, and the rising path, a stack of two pfets, has three and six fingers of 1 um, because every rising edge goes through that stack. Devices below are named without the leading x of the schematic.
 
 .. list-table::
    :header-rows: 1
