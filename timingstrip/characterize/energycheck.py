@@ -2,7 +2,6 @@ import argparse
 import dataclasses
 import sys
 
-from timingstrip import spice
 from timingstrip.characterize import CharacterizeError, decks, liberty, library, model, run
 
 # each edge of the second run has this long to settle, far past any cell's own SETTLE_NS
@@ -67,11 +66,7 @@ def main(argv=None):
     arc_sense = model.sense(found.functions[output], pin, found.inputs)
     deck, windows = decks.arc(long, pin, output, arc_sense, long.slews, long.loads, vdd)
     title, body = deck.split("\n", 1)
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-    try:
-        output_text = spice.launch(text, folder / "energy")
-    except spice.SpiceError as error:
-        raise CharacterizeError(str(error)) from None
+    output_text = run.launch_in_signoff(title, body, header, netlist, folder / "energy")
     figures = run.arc_figures(run.read(output_text, run.grid(decks.ARC_RESULTS, 1, 1)), arc_sense, long.slews,
                               long.loads, vdd, windows)
     group = library.arc(long, pin, output, figures, leakage)

@@ -1,7 +1,6 @@
 import argparse
 import sys
 
-from timingstrip import spice
 from timingstrip.characterize import CharacterizeError, decks, liberty, model, run
 
 # a pulse this much shorter than min_pulse_width must give no full output pulse, or reach its
@@ -51,12 +50,8 @@ def main(argv=None):
             nulled = found.nulled.get(edge)
             body = decks.pulse_check(found, pin, output, arc_sense, edge, slew, (width, SHORT * width),
                                      found.loads, vdd, nulled)
-            text = (f"pulse width check of {args.cell} {pin} {edge}\n"
-                    f".include {header}\n.include {netlist}\n" + body)
-            try:
-                output_text = spice.launch(text, folder / f"pulse_{pin}_{edge}")
-            except spice.SpiceError as error:
-                raise CharacterizeError(str(error)) from None
+            output_text = run.launch_in_signoff(f"pulse width check of {args.cell} {pin} {edge}", body, header,
+                                                netlist, folder / f"pulse_{pin}_{edge}")
             names = [f"full_{edge}"] + ([f"nulled_{edge}"] if nulled else [])
             result = run.read(output_text, run.grid(names, 2, 1))
             good = [all(result[(name, k, 0)] == 1 for name in names) for k in (0, 1)]

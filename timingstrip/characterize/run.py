@@ -85,6 +85,15 @@ def built_liberty(pattern, corner):
     return path.read_text()
 
 
+def launch_in_signoff(title, body, header, netlist, folder):
+    """ngspice's output of a deck on signoff's header and extracted netlist, in a folder of its own."""
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    try:
+        return spice.launch(text, folder)
+    except SpiceError as error:
+        raise CharacterizeError(str(error)) from None
+
+
 def stated_width(full_ns, null_ns):
     """min_pulse_width: the shortest full pulse or the nulling time, whichever is longer, rounded
     up to 10 ps with at least 5 ps to spare, so that a pulse of that width is nulled in time."""
