@@ -1,6 +1,7 @@
 import importlib
 import json
 import re
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -418,6 +419,33 @@ def test_datasheet_without_the_receiver(small):
     figures = datasheet.thresholds(CASES / "hdr_thresholds.toml")
     with pytest.raises(CharacterizeError, match="not in the Liberty files"):
         datasheet.write([parsed], {"buf_small": 0.2}, "the test's run", "x", figures)
+
+
+
+def test_thresholds_from_a_run(tmp_path):
+    corners = ["tt_027C_1v80", "ss_125C_1v60"]
+    text = datasheet.thresholds_from_run(CASES / "signoff_spec", corners, "the test's run", "x")
+    path = tmp_path / "thresholds.toml"
+    path.write_text(text)
+    run_name, figures = datasheet.thresholds(path)
+    assert run_name == "the test's run"
+    assert figures["tt_027C_1v80"] == {"vm_rise_v": 0.61, "vm_fall_v": 1.1, "delay_rise_ns": 0.33, "delay_fall_ns": 0.18}
+    assert figures["ss_125C_1v60"] == {"vm_rise_v": 0.55, "vm_fall_v": 1.05, "delay_rise_ns": 0.48, "delay_fall_ns": 0.29}
+
+
+def test_thresholds_from_a_broken_run(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(CASES / "signoff_spec", spec)
+    corners = ["tt_027C_1v80", "ss_125C_1v60"]
+    with pytest.raises(CharacterizeError, match="hdr_dc"):
+        datasheet.thresholds_from_run(spec, corners + ["ff_n40C_1v95"], "r", "x")
+    log = spec / "hdr_slow" / "ss_125C_1v60" / "run.log"
+    log.write_text(log.read_text().replace("from_vm_fall_ns = 0.29", "from_vm_fall_ns = abc"))
+    with pytest.raises(CharacterizeError, match="not a number"):
+        datasheet.thresholds_from_run(spec, corners, "r", "x")
+    log.write_text("from_vm_rise_ns = 0.48\n")
+    with pytest.raises(CharacterizeError, match="from_vm_fall_ns"):
+        datasheet.thresholds_from_run(spec, corners, "r", "x")
 
 
 @pytest.mark.parametrize("old, new, message", [

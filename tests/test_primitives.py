@@ -1,6 +1,6 @@
 import pytest
 
-from timingstrip import template
+from timingstrip import halves, template
 from timingstrip.devices import Finger, Strip, contact_rows, end_width, mcon, poly_contact, sd_width
 from timingstrip.draw import region
 from timingstrip.netlist import parse
@@ -128,3 +128,11 @@ def test_router_goes_round_another_net(table):
     for box in li1:
         assert box[2] <= wall[0] - space + 1e-9 or box[0] >= wall[2] + space - 1e-9 or box[3] <= wall[1]
     assert any(layer == "mcon" for layer, _, _ in router.wires)
+
+
+def test_route_order_puts_first_nets_ahead():
+    assert halves.route_order(["A", "ly", "s", "Y"], ("s", "ly")) == ["s", "ly", "A", "Y"]
+    assert halves.route_order(["A", "ly", "s", "Y"], ("ly", "s")) == ["ly", "s", "A", "Y"]
+    assert halves.route_order(["A", "Y"], ()) == ["A", "Y"]
+    with pytest.raises(ValueError, match="nothing to route: nonet"):
+        halves.route_order(["A", "Y"], ("nonet",))

@@ -56,6 +56,15 @@ def models_verilog(args):
         print(f"{name}: {out / (name + '.v')}")
 
 
+def thresholds(args):
+    from timingstrip import spice
+    from timingstrip.characterize import datasheet as sheet
+
+    text = sheet.thresholds_from_run(args.spec, list(spice.CORNERS), args.made_by, "python -m timingstrip thresholds")
+    Path(args.out).write_text(text)
+    print(f"thresholds: {args.out}")
+
+
 def datasheet(args):
     from timingstrip.characterize import datasheet as sheet, liberty as reader
 
@@ -100,6 +109,12 @@ def main(argv=None):
     step.add_argument("--hdr-thresholds", help="TOML file of hdr_rcv_x2's thresholds and the delays from them")
     step.add_argument("libs", nargs="+")
     step.set_defaults(run=datasheet)
+
+    step = steps.add_parser("thresholds", help="write hdr_rcv_x2's thresholds from a signoff run for the datasheet")
+    step.add_argument("--run", dest="made_by", required=True, help="the signoff run whose bench logs are read")
+    step.add_argument("--out", default="doc/hdr_thresholds.toml")
+    step.add_argument("spec", help="the spec folder of that run")
+    step.set_defaults(run=thresholds)
     args = parser.parse_args(argv)
     args.run(args)
 

@@ -84,6 +84,24 @@ def gap_centre(rules):
     return round(n_top + rules["licon.14"] + rules["licon.1"] / 2, 6)
 
 
+def row_start(rules):
+    """Least x of the first diffusion of a row, clear of the cell's edge for every implant."""
+    return max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"])
+
+
+def upper_base(rules, lower, upper_devices):
+    """Base of the upper half's pfets: they end a poly space short of the end caps of the lower
+    ones and, their diffusion mirrored, a diffusion space short of the lower diffusion."""
+    height = rules.t("height")
+    lower_top = max(f.top for f in lower.fingers_of("p"))
+    p_top = min(height - lower_top - rules["difftap.3"],
+                height - lower_top - 2 * rules["poly.8"] - rules["poly.2"])
+    base = round(p_top - max(m.w for m in upper_devices.values() if m.kind == "pfet"), 6)
+    if base < rules.t("well_bottom") + rules["difftap.8"] - 1e-9:
+        raise ValueError(f"the upper pfets start at {base}, inside the well's enclosure")
+    return base
+
+
 def through(layout):
     """Poly between the n and p gates of a column that share a net."""
     for column in layout.half.columns:
@@ -295,13 +313,20 @@ def finish(cell, rules, router, terminals, joined, pins, centres, probes, first=
         for y in sorted(nearest):
             terminals[net].append([("li1", (0.0, y - half_li, cell.width, y + half_li))])
 
-    nets = sorted(net for net in terminals if len(terminals[net]) > 1 and net not in joined)
-    nets = [net for net in first if net in nets] + [net for net in nets if net not in first]
+    nets = route_order(sorted(net for net in terminals if len(terminals[net]) > 1 and net not in joined), first)
     router.route_all({net: terminals[net] for net in nets})
     router.finish()
     for layer, box, net in router.wires:
         cell.rect(layer, *box)
     close(cell, rules, router)
+
+
+def route_order(nets, first):
+    """The nets in first, in that order, then the rest as given; each of first must be a net."""
+    unknown = [net for net in first if net not in nets]
+    if unknown:
+        raise ValueError(f"nets to route first that have nothing to route: {', '.join(unknown)}")
+    return list(first) + [net for net in nets if net not in first]
 
 
 def close(cell, rules, router):

@@ -65,21 +65,13 @@ def _place(rules, devices):
     """Both halves, with the pfets of the upper half as wide as the lower ones leave room for."""
     chosen = halves.split(devices, LOWER, UPPER)
     n_base = rules.t("nfet_bottom")
-    start = max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"])
+    start = halves.row_start(rules)
     bounds = halves.bounds(rules)
 
     lower_base = rules.t("well_bottom") + rules["difftap.8"]
     lower = Half(rules, chosen["lower"], LOWER, n_base, lower_base, start, bounds=bounds, folds=FOLDS)
 
-    # upper pfets end a poly space short of the end caps of the lower ones and, their diffusion
-    # mirrored, a diffusion space short of the lower diffusion
-    height = rules.t("height")
-    lower_top = max(f.top for f in lower.fingers_of("p"))
-    p_top = min(height - lower_top - rules["difftap.3"],
-                height - lower_top - 2 * rules["poly.8"] - rules["poly.2"])
-    upper_base = round(p_top - max(m.w for m in chosen["upper"].values() if m.kind == "pfet"), 6)
-    if upper_base < lower_base - 1e-9:
-        raise ValueError(f"the upper pfets start at {upper_base}, inside the well's enclosure")
+    upper_base = halves.upper_base(rules, lower, chosen["upper"])
     upper = Half(rules, chosen["upper"], UPPER, n_base, upper_base, start, bounds=bounds, folds=FOLDS)
     return lower, upper
 

@@ -76,7 +76,7 @@ def _place(rules, devices):
     chosen = halves.split(devices, LOWER, UPPER)
 
     n_base = rules.t("nfet_bottom")
-    start = max(rules["difftap.3"] / 2, rules["nsd.5a"], rules["psd.5a"])
+    start = halves.row_start(rules)
     bounds = halves.bounds(rules)
 
     # lower pfets sit clear of the poly bars that join n gates above their diffusion
@@ -85,13 +85,7 @@ def _place(rules, devices):
                      n_top + rules["poly.4"] + rules["poly.1a"] + rules["poly.2"] + rules["poly.8"])
     lower = Half(rules, chosen["lower"], LOWER, n_base, lower_base, start, bounds=bounds)
 
-    # upper pfets end a poly space short of the end caps of the lower ones and, their diffusion
-    # mirrored, a diffusion space short of the lower diffusion
-    height = rules.t("height")
-    lower_top = max(f.top for f in lower.fingers_of("p"))
-    p_top = min(height - lower_top - rules["difftap.3"],
-                height - lower_top - 2 * rules["poly.8"] - rules["poly.2"])
-    upper_base = round(p_top - max(m.w for m in chosen["upper"].values() if m.kind == "pfet"), 6)
+    upper_base = halves.upper_base(rules, lower, chosen["upper"])
     upper = Half(rules, chosen["upper"], UPPER, n_base, upper_base, start, most=1, bounds=bounds)
 
     # the final stage's p bar runs under the middle rail, so the upper pfet gates over it must end

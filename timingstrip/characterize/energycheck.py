@@ -1,6 +1,4 @@
-import argparse
 import dataclasses
-import sys
 
 from timingstrip.characterize import CharacterizeError, decks, liberty, library, model, run
 
@@ -48,18 +46,12 @@ def ratios(found, stated_energy):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m timingstrip.characterize.energycheck")
-    parser.add_argument("cell")
-    parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
-    args = parser.parse_args(argv)
-
-    corner, vdd, header, netlist, folder = run.signoff_environment()
-
-    found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
+    args, found, (_, vdd, header, netlist, folder), lib_text = run.command_bench(
+        "python -m timingstrip.characterize.energycheck", argv)
     if len(found.inputs) != 1 or len(found.outputs) != 1:
         raise CharacterizeError(f"{args.cell}: the check is written for one input and one output")
     pin, output = found.inputs[0], found.outputs[0]
-    energy, leakage = stated(run.built_liberty(args.lib, corner), args.cell, pin, output)
+    energy, leakage = stated(lib_text, args.cell, pin, output)
 
     # the first slew and load of the tables, each edge given LONG_SETTLE_NS
     long = dataclasses.replace(found, settle_ns=LONG_SETTLE_NS, slews=found.slews[:1], loads=found.loads[:1])
@@ -79,8 +71,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except CharacterizeError as error:
-        print(f"energycheck: {error}", file=sys.stderr)
-        sys.exit(1)
+    run.as_command(main, "energycheck")

@@ -1,6 +1,3 @@
-import argparse
-import sys
-
 from timingstrip.characterize import CharacterizeError, decks, liberty, model, run
 
 # a pulse this much shorter than min_pulse_width must give no full output pulse, or reach its
@@ -29,18 +26,11 @@ def widths(lib_text, cell, pin):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m timingstrip.characterize.pulsecheck")
-    parser.add_argument("cell")
-    parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
-    args = parser.parse_args(argv)
-
-    corner, vdd, header, netlist, folder = run.signoff_environment()
-
-    found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
+    args, found, (_, vdd, header, netlist, folder), lib_text = run.command_bench(
+        "python -m timingstrip.characterize.pulsecheck", argv)
     functions = found.functions
     if not found.pulse:
         raise CharacterizeError(f"{args.cell} states no min_pulse_width")
-    lib_text = run.built_liberty(args.lib, corner)
 
     for pin in found.pulse:
         output = found.outputs[0]
@@ -61,8 +51,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except CharacterizeError as error:
-        print(f"pulsecheck: {error}", file=sys.stderr)
-        sys.exit(1)
+    run.as_command(main, "pulsecheck")

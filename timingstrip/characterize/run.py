@@ -1,14 +1,16 @@
+import argparse
 import json
 import math
 import os
 import shutil
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from timingstrip import spice
-from timingstrip.characterize import CharacterizeError, decks
+from timingstrip.characterize import CharacterizeError, decks, model
 from timingstrip.characterize.model import sense
 from timingstrip.spice import SpiceError
 
@@ -83,6 +85,28 @@ def built_liberty(pattern, corner):
     if not path.is_file():
         raise CharacterizeError(f"{path}: Liberty missing")
     return path.read_text()
+
+
+def command_bench(prog, argv=None):
+    """What a command bench that signoff runs for one cell starts from: its arguments, the cell's
+    model, signoff's (corner, vdd, header, netlist, folder) and the text of the built Liberty."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("cell")
+    parser.add_argument("--lib", default="build/lib/timingstrip__{corner}.lib")
+    args = parser.parse_args(argv)
+    environment = signoff_environment()
+    corner, _, _, netlist, _ = environment
+    found = model.from_module(args.cell, model.ports(netlist, args.cell), 0.0)
+    return args, found, environment, built_liberty(args.lib, corner)
+
+
+def as_command(main, name):
+    """Run a command bench's main, turning an error of the characteriser into exit status 1."""
+    try:
+        main()
+    except CharacterizeError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def launch_in_signoff(title, body, header, netlist, folder):

@@ -13,7 +13,7 @@ On a fresh machine, from the project root:
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
-`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `doc/hdr_thresholds.toml` holds those figures, copied from the logs of `hdr_dc` and `hdr_slow` of the sign-off run that it names. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
 
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
 
@@ -64,7 +64,7 @@ min_pulse_width of A is the longer of the shortest pulse that gives a full Y pul
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
 | `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, and the system's energy against the waveforms and the line's C VDD |
-| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, and garbled threshold files |
+| `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, garbled threshold files, and threshold files read from the bench logs of a run in `tests/cases/signoff_spec/` (a missing log, a garbled figure and an absent figure must fail) |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
