@@ -1,0 +1,10 @@
+[library]
+cells = ["tap_2h", "fill_2h", "decap_2h", "shd_buf_x8", "hdr_rcv_x2"]
+
+[[cell]]
+name = "shd_buf_x8"
+step_ns = 2.999
+
+[[cell]]
+name = "hdr_rcv_x2"
+step_ns = 5.0
