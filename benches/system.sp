@@ -3,9 +3,6 @@ system shd_buf_x8 and hdr_rcv_x2 against the tapered chain into the design load
 .param tpulse=2.5n
 .param tstart=1n
 .param tramp=50p
-* thresholds of hdr_rcv_x2 at tt and 27 C as stated in its description, for the SHD's delay to them
-.param vm_rise_frac=0.34
-.param vm_fall_frac=0.61
 
 * tapered chain of 1, 3.2, 10.5 and 34 kit units, as in shd_stage
 .subckt taper_chain A VGND VNB VPB VPWR Y
@@ -30,8 +27,6 @@ x4 A VGND VGND VPWR VPWR o4 sky130_fd_sc_hd__inv_1
 * one common ramp; each system has its own supply and its own pair of kit inv_1
 vin in 0 pulse(0 {vdd} {tstart} {tramp} {tramp} {tpulse-tramp} {2*tpulse})
 vhalf half 0 {vdd/2}
-vvm_rise vm_rise 0 {vm_rise_frac*vdd}
-vvm_fall vm_fall 0 {vm_fall_frac*vdd}
 
 * shd_buf_x8, the line and hdr_rcv_x2
 vsys vdd_sys 0 {vdd}
@@ -62,8 +57,6 @@ xltap ytap 0 vdd_tap logic_load
 run
 let h = v(half)[0]
 let vv = 2 * h
-let vm_r = v(vm_rise)[0]
-let vm_f = v(vm_fall)[0]
 
 * second rising and falling edges, each after an edge tpulse earlier
 meas tran t_rise when v(in)=$&h rise=2
@@ -73,8 +66,6 @@ meas tran y_rise when v(y)=$&h rise=2
 meas tran y_fall when v(y)=$&h fall=2
 meas tran tap_rise when v(ytap)=$&h rise=2
 meas tran tap_fall when v(ytap)=$&h fall=2
-meas tran line_vm_rise when v(line)=$&vm_r rise=2
-meas tran line_vm_fall when v(line)=$&vm_f fall=2
 
 * charge into each input on the rising edge
 meas tran q_shd integ i(vin_shd) from=$&t_rise to=$&t_fall
@@ -92,10 +83,6 @@ let chain_rise_ns = (tap_rise - t_rise) * 1e9
 let chain_fall_ns = (tap_fall - t_fall) * 1e9
 let ratio_rise = delay_rise_ns / chain_rise_ns
 let ratio_fall = delay_fall_ns / chain_fall_ns
-let shd_to_vm_rise_ns = (line_vm_rise - t_rise) * 1e9
-let shd_to_vm_fall_ns = (line_vm_fall - t_fall) * 1e9
-let to_vm_ratio_rise = shd_to_vm_rise_ns / chain_rise_ns
-let to_vm_ratio_fall = shd_to_vm_fall_ns / chain_fall_ns
 let cin_a_ff = q_shd / vv * 1e15
 let cin_hdr_ff = q_hdr / vv * 1e15
 let reference_ratio = 0.92
@@ -109,14 +96,13 @@ echo chain_fall_ns = $&chain_fall_ns
 echo ratio_rise = $&ratio_rise
 echo ratio_fall = $&ratio_fall
 echo reference_ratio = $&reference_ratio
-echo shd_to_vm_rise_ns = $&shd_to_vm_rise_ns
-echo shd_to_vm_fall_ns = $&shd_to_vm_fall_ns
-echo to_vm_ratio_rise = $&to_vm_ratio_rise
-echo to_vm_ratio_fall = $&to_vm_ratio_fall
 echo cin_a_ff = $&cin_a_ff
 echo cin_hdr_ff = $&cin_hdr_ff
 echo e_int_sys_fj = $&e_int_sys_fj
 echo e_int_chain_fj = $&e_int_chain_fj
 echo energy_ratio = $&energy_ratio
+
+* the line for the SHD's delay to this corner's thresholds, which the bench's post script reads
+wrdata line.txt v(line)
 .endc
 .end

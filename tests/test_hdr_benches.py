@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from timingstrip import ROOT, netlist, shd_study, spice
-from timingstrip.characterize import liberty
+from timingstrip.characterize import liberty, thresholdtime
 from timingstrip.handcalc import gate_area_ff
 from waves import crossing, read_waves, with_waves
 
@@ -53,6 +53,15 @@ def bench(name):
     return (BENCHES / f"{name}.sp").read_text()
 
 
+def system_with_measures():
+    """The system deck with ngspice's own measure of the line at tt's stated VM+ and VM-, a second
+    reading of what the bench's post script finds in line.txt."""
+    _, rise, fall = thresholdtime.corner_thresholds(ROOT / thresholdtime.THRESHOLDS, TT.name, TT.temp)
+    measures = (f"meas tran line_vm_rise when v(line)={rise} rise=2\n"
+                f"meas tran line_vm_fall when v(line)={fall} fall=2\n")
+    return bench("system").replace(".endc", measures + ".endc")
+
+
 def device_line(mos, gate, supply):
     """A schematic device with its gate on the swept source and its drain on VDD/2."""
     body = "0" if mos.kind == "nfet" else "vpwr"
@@ -80,8 +89,9 @@ def runs(tmp_path_factory, kit):
         "no_cell": (bench("hdr_dc"), [], DC_FIGURES, TT),
         "slow": (with_waves(bench("hdr_slow"), slow_waves), [schematic, shd, kit],
                  ["from_vm_rise_ns", "hdr_rise_ns", "line_slew_rise_ns"], SS),
-        "system": (with_waves(bench("system"), ["v(in)", "i(vsys)", "i(vload_sys)"]), [schematic, shd, kit],
-                   ["ratio_rise", "cin_hdr_ff", "e_int_sys_fj"], TT),
+        "system": (with_waves(system_with_measures(), ["v(in)", "i(vsys)", "i(vload_sys)"]), [schematic, shd, kit],
+                   ["ratio_rise", "cin_hdr_ff", "e_int_sys_fj", "t_rise", "t_fall", "line_vm_rise", "line_vm_fall"],
+                   TT),
     }
     for name in ("xqun", "xqup", "xqdn", "xqdp"):
         mos = devices[name]
@@ -206,6 +216,16 @@ def test_system_edges_differ(runs):
     assert abs(found["ratio_rise"] - found["ratio_fall"]) > 0.1
     assert found["ratio_rise"] == pytest.approx(found["delay_rise_ns"] / found["chain_rise_ns"], rel=1e-4)
     assert found["ratio_fall"] == pytest.approx(found["delay_fall_ns"] / found["chain_fall_ns"], rel=1e-4)
+
+
+def test_system_threshold_delays_against_ngspice_measures(runs):
+    found = figures(runs, "system")
+    time, line = thresholdtime.read_waves(runs["folders"]["system"] / thresholdtime.WAVES)
+    _, rise, fall = thresholdtime.corner_thresholds(ROOT / thresholdtime.THRESHOLDS, TT.name, TT.temp)
+    post = thresholdtime.figures(found, time, line, rise, fall)
+    assert post["shd_to_vm_rise_ns"] == pytest.approx((found["line_vm_rise"] - found["t_rise"]) * 1e9, abs=1e-3)
+    assert post["shd_to_vm_fall_ns"] == pytest.approx((found["line_vm_fall"] - found["t_fall"]) * 1e9, abs=1e-3)
+    assert post["to_vm_ratio_rise"] == pytest.approx(post["shd_to_vm_rise_ns"] / found["chain_rise_ns"])
 
 
 def test_system_energy_against_waveforms(runs):
