@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, and the first runs on the extracted shd_buf_x8 found 19 to 21. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
+The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
 
 First reading
 -------------
@@ -124,7 +124,7 @@ A schematic sweep of an idealised SHD against the tapered chain changed the sizi
      - The system row leaves the HDR too little time.
      - high
      - The HDR has as few inversions as its function allows, and ``shd_stage`` reports the SHD's delay to 30 % and 70 % of VDD.
-     - The ``system`` bench at both CI corners, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``system_ratio_rise`` is 1.90 at tt and 2.01 at ss, and ``system_ratio_fall`` 1.53 and 1.57, printed beside the reference's 0.92 and listed in ``signoff/pending`` as the study's answer. The A-to-Y path of hdr_rcv_x2 is two inversions (QU or QD, then the steering gate driving Y). shd_buf_x8 alone reaches the receiver's stated thresholds (0.34 and 0.61 of VDD) at 1.07 and 1.11 times the chain's whole delay at tt (figures ``to_vm_ratio_rise`` and ``to_vm_ratio_fall``), so no receiver after it can meet the row at this load. ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage`` are kept.
+     - The ``system`` bench at both CI corners, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``system_ratio_rise`` is 1.90 at tt and 2.01 at ss, and ``system_ratio_fall`` 1.53 and 1.57, printed beside the reference's 0.92 and listed in ``signoff/pending`` as the study's answer. The A-to-Y path of hdr_rcv_x2 is two inversions (QU or QD, then the steering gate driving Y). shd_buf_x8 alone reaches the receiver's VM+ and VM- of the same corner (``doc/hdr_thresholds.toml``) at 1.07 and 1.11 times the chain's whole delay at tt and 1.05 and 1.10 at ss (figures ``to_vm_ratio_rise`` and ``to_vm_ratio_fall``, ``signoff run`` of 2026-12-20 on commit 4570d20), so no receiver after it can meet the row at this load. ``tests/test_hdr_benches.py::test_system_threshold_delays_against_ngspice_measures`` compares the post script's delays with ngspice's own measure at tt. ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage`` are kept.
    * - 17
      - Neither final-stage device met the factor of three to four.
      - medium
@@ -163,6 +163,11 @@ After extraction
      - medium
      - The search starts from the points in sorted order.
      - Two builds of shd_buf_x8 with PYTHONHASHSEED 1 and 2 gave the same shapes on every layer (KLayout XOR, 2026-12-20); ``rebuilt`` passes in the ``signoff run`` of 2026-12-20 on commit 29335b9.
+   * - 22
+     - signoff's energy runs gave each vector its default time, derived from the Liberty (2.07 ns after a 10 ps edge into 5 fF for shd_buf_x8 at ss), which ends before shd_buf_x8 has nulled b1 (2.23 ns) and before hdr_rcv_x2's arming latch has reset (2.7 ns). The receiver's energy item failed at ss (154 fJ against the Liberty's 290.4 fJ), and the SHD's passed only inside the factor of 1.35.
+     - medium
+     - Each cell states its settling time once, as ``SETTLE_NS`` in its module. The characteriser adds it to every edge's window, and the configuration gives signoff the same value as the cell's ``step_ns``.
+     - ``tests/test_settle.py`` fails where the two differ or ``step_ns`` is missing. In the ``signoff run`` of 2026-12-20 on commit 4570d20 every arcs item passes at both CI corners, the energies at ss within 0.7 % (shd_buf_x8 408.8 fJ against 406.1 fJ, hdr_rcv_x2 288.4 fJ against 290.4 fJ). The bench ``hdr_energy`` stays as the project's tighter bound on the receiver's internal energy (3 % of the first table point simulated again with 20 ns per edge).
 
 Second reading
 --------------

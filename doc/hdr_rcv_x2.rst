@@ -288,9 +288,9 @@ The ``system`` bench times shd_buf_x8, 0.25 pF of line and hdr_rcv_x2 against th
    * - ratio, rising and falling (row limit 1.0, reference 0.92)
      - 1.90, 1.53
      - 2.01, 1.57
-   * - shd_buf_x8 to the stated VM+ and VM-, over the chain's delay
+   * - shd_buf_x8 to the corner's own VM+ and VM-, over the chain's delay
      - 1.07, 1.11
-     - 1.04, 1.14
+     - 1.05, 1.10
    * - input capacitance of shd_buf_x8 and of hdr_rcv_x2 (fF)
      - 6.2, 27.2
      - 6.1, 25.9
@@ -301,9 +301,9 @@ The ``system`` bench times shd_buf_x8, 0.25 pF of line and hdr_rcv_x2 against th
      - 142.6
      - 142.6
 
-The stated thresholds are those at tt and 27 C (0.34 and 0.61 of VDD). The rows ``system_ratio_rise`` and ``system_ratio_fall`` miss at both corners and are listed in ``signoff/pending`` as the study's answer. shd_buf_x8 alone reaches the receiver's thresholds later than the chain reaches its 50 % point, so no receiver after it could meet the row at this load, and the receiver's own delay from its threshold adds 0.14 to 0.46 ns. The pair also takes 1.6 times the chain's internal energy, of which the receiver's large input (27 fF, four gates of the skewed input stages) and the slow return of qu and qd are a large share. The chain has no layout, so its area is not given. The reference's system reached 0.92 with a 1.2 um process, 20 pF and 5 V, where the line's own slope is far longer than the receiver's delay.
+The thresholds are each corner's own, at its own temperature, read from ``doc/hdr_thresholds.toml`` by the bench's post script (VM+ 0.613 V and VM- 1.098 V at tt, 0.554 V and 1.056 V at ss). The delays to them are from the ``signoff run`` of 2026-12-20 on commit 4570d20, and the other figures of the table did not change in that run. The rows ``system_ratio_rise`` and ``system_ratio_fall`` miss at both corners and are listed in ``signoff/pending`` as the study's answer. shd_buf_x8 alone reaches the receiver's thresholds later than the chain reaches its 50 % point, so no receiver after it could meet the row at this load, and the receiver's own delay from its threshold adds 0.14 to 0.46 ns. The pair also takes 1.6 times the chain's internal energy, of which the receiver's large input (27 fF, four gates of the skewed input stages) and the slow return of qu and qd are a large share. The chain has no layout, so its area is not given. The reference's system reached 0.92 with a 1.2 um process, 20 pF and 5 V, where the line's own slope is far longer than the receiver's delay.
 
 Liberty
 -------
 
-The Liberty tables span input slews of 0.01 to 2.5 ns, past the slowest output slew of shd_buf_x8 (0.633 ns at 0.5 pF at ss), and loads of 2 to 50 fF around the design load of 10 fF. The 50 % delay turns negative at 2.5 ns on the falling edge at both corners and on the rising edge at tt, because the cell switches at VM+ or VM- well before A reaches 50 %. The Verilog ``specify`` delays come from the smallest slew at the design load (0.179 ns rising and 0.074 ns falling at tt). signoff's arcs check ends its energy run before the latch has reset at ss, so the bench ``hdr_energy`` simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it.
+The Liberty tables span input slews of 0.01 to 2.5 ns, past the slowest output slew of shd_buf_x8 (0.633 ns at 0.5 pF at ss), and loads of 2 to 50 fF around the design load of 10 fF. The 50 % delay turns negative at 2.5 ns on the falling edge at both corners and on the rising edge at tt, because the cell switches at VM+ or VM- well before A reaches 50 %. The Verilog ``specify`` delays come from the smallest slew at the design load (0.179 ns rising and 0.074 ns falling at tt). Each edge's window holds the cell's settling time of 5 ns, which is also signoff's ``step_ns`` for the cell, so both the characteriser and signoff's energy runs see the latch reset. The bench ``hdr_energy`` bounds the internal energy more tightly than signoff's factor of 1.35: it simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it.

@@ -21,9 +21,26 @@ On a fresh machine, from the project root:
 
 `make lib` runs the characteriser in `timingstrip/characterize/` on the netlists that `signoff extract` writes, with the kit's `sky130.lib.spice` and the solver options that `signoff` uses for its own arc runs. It starts one ngspice process per cell and corner for leakage, one per arc, and one per pulse-width constraint (high and low), and steps the table points and bisections inside each process. The 5 by 5 tables of `shd_buf_x8` span input slews (20 % to 80 %) of 0.01 to 1.5 ns and loads of 5 fF to 0.5 pF, twice the design load. Each edge is simulated from the DC state before it, and internal energy is the supplies' energy in the edge's window, less leakage and less the charge put into the load on a rising output. A failed measure, a missing result, an output that has not reached its rail when its window closes and any unread `ts:` line stop the run.
 
-The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `signoff run`'s own energy run ends before that at ss, so the bench `hdr_energy` (`timingstrip/characterize/energycheck.py`) simulates the first table point again with 20 ns per edge and requires the Liberty's energies within 3 % of it. `specify` delays come from the smallest slew at each cell's own design load and must be positive.
+The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
-min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them"), so the bench `shd_mpw` stands in: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
+min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them") and leaves it to the project. The bench `shd_mpw` judges it: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
+
+A cell that goes on settling after its output edge states that time once, as `SETTLE_NS` in its module: 3 ns for the nulling of `shd_buf_x8` and 5 ns for the arming latch of `hdr_rcv_x2`. The characteriser adds it to every edge's window, and `signoff/timingstrip.toml` gives the same value to `signoff` as the cell's `step_ns`, the least time of each vector in its logic and arc runs, so that its energy runs also see the settled edge. `tests/test_settle.py` fails when the two differ or a cell with `SETTLE_NS` has no `step_ns`.
+
+### Figures that signoff does not judge
+
+`signoff run` simulates the Liberty's delays, slews, capacitances, leakage and energies again, the last three within a factor of 1.35. The figures below it leaves out or bounds only loosely, and the project's own bench or test judges them.
+
+| figure | what `signoff` does | judged by |
+|---|---|---|
+| min_pulse_width of `shd_buf_x8`'s A | not simulated ("no allowed input sequence shows them") | bench `shd_mpw`, rows `shd_mpw_*`: a full, nulled Y pulse at the Liberty's width and none 30 % short of it, at both CI corners |
+| internal energy of `hdr_rcv_x2` | within a factor of 1.35 | bench `hdr_energy`, rows `hdr_energy_rise` and `hdr_energy_fall`: within 3 % of the first table point simulated again with 20 ns per edge |
+| internal energy and leakage of `shd_buf_x8` | within a factor of 1.35 | `tests/test_characterize.py`, on the schematic at tt: within 2 % of a run with 20 ns per edge and within 1 % of a `.dc` sweep |
+| which table entry each Verilog `specify` delay is | only that it lies within the table's range | `tests/test_characterize.py` (Verilog writer) |
+| capacitance and leakage of `decap_2h` | no Liberty arc | bench `decap`, rows `decap_cap` and `decap_leak` |
+| VGND on both outer rails and VPWR on the middle one | a double-height cell with both rails swapped in GDS and LEF passes | `tests/test_rails.py` |
+| the receiver's thresholds and the SHD's delay to them | no Liberty figure | bench `hdr_dc` (rows `hdr_*`); the `system` bench prints the SHD's delay to each corner's VM+ and VM- from `doc/hdr_thresholds.toml`, with no row |
+| antenna ratios | not run ("antenna rules are not run") | not checked by the project either |
 
 ## Tools the project needs
 
@@ -63,8 +80,10 @@ min_pulse_width of A is the longer of the shortest pulse that gives a full Y pul
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
-| `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, and the system's energy against the waveforms and the line's C VDD |
+| `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, the system's energy against the waveforms and the line's C VDD, and the SHD's delay to tt's stated VM+ and VM-, found by the bench's post script on the written line, against ngspice's own measure of the same run |
 | `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, garbled threshold files, and threshold files read from the bench logs of a run in `tests/cases/signoff_spec/` (a missing log, a garbled figure and an absent figure must fail) |
+| `tests/test_settle.py` | each cell's `step_ns` in `signoff/timingstrip.toml` against its module's `SETTLE_NS`: step times 1 ps either side of it, a missing `step_ns`, a `[library]` default that reaches cells without `SETTLE_NS`, and garbled, non-numeric and absent configurations, which must fail |
+| `tests/test_thresholdtime.py` | the `system` bench's post script: crossings of a hand-worked line in each sense, a level 1 mV inside and 1 mV past its swing, the delays and ratios with the two thresholds in both orders, a chain delay of zero, a corner missing from the threshold file or asked at another temperature, and a garbled, three-column or absent waveform and a missing bench log, which must fail |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
