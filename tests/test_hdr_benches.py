@@ -53,10 +53,14 @@ def bench(name):
     return (BENCHES / f"{name}.sp").read_text()
 
 
+# tt's stated VM+ and VM-, as the system bench's post script reads them
+_, TT_VM_RISE, TT_VM_FALL = thresholdtime.corner_thresholds(ROOT / thresholdtime.THRESHOLDS, TT.name, TT.temp)
+
+
 def system_with_measures():
     """The system deck with ngspice's own measure of the line at tt's stated VM+ and VM-, a second
     reading of what the bench's post script finds in line.txt."""
-    _, rise, fall = thresholdtime.corner_thresholds(ROOT / thresholdtime.THRESHOLDS, TT.name, TT.temp)
+    rise, fall = TT_VM_RISE, TT_VM_FALL
     measures = (f"meas tran line_vm_rise when v(line)={rise} rise=2\n"
                 f"meas tran line_vm_fall when v(line)={fall} fall=2\n")
     return bench("system").replace(".endc", measures + ".endc")
@@ -221,8 +225,7 @@ def test_system_edges_differ(runs):
 def test_system_threshold_delays_against_ngspice_measures(runs):
     found = figures(runs, "system")
     time, line = thresholdtime.read_waves(runs["folders"]["system"] / thresholdtime.WAVES)
-    _, rise, fall = thresholdtime.corner_thresholds(ROOT / thresholdtime.THRESHOLDS, TT.name, TT.temp)
-    post = thresholdtime.figures(found, time, line, rise, fall)
+    post = thresholdtime.figures(found, time, line, TT_VM_RISE, TT_VM_FALL)
     assert post["shd_to_vm_rise_ns"] == pytest.approx((found["line_vm_rise"] - found["t_rise"]) * 1e9, abs=1e-3)
     assert post["shd_to_vm_fall_ns"] == pytest.approx((found["line_vm_fall"] - found["t_fall"]) * 1e9, abs=1e-3)
     assert post["to_vm_ratio_rise"] == pytest.approx(post["shd_to_vm_rise_ns"] / found["chain_rise_ns"])

@@ -70,13 +70,17 @@ def read(text, expected):
     return found
 
 
-def signoff_environment():
-    """(corner, vdd, header, netlist, folder) that signoff gives a command bench."""
+def signoff_variables(**kinds):
+    """signoff's variables by name, each turned by its type (SIGNOFF_ left off the names)."""
     try:
-        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+        return tuple(kind(os.environ[f"SIGNOFF_{name.upper()}"]) for name, kind in kinds.items())
     except (KeyError, ValueError) as error:
         raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+
+
+def signoff_environment():
+    """(corner, vdd, header, netlist, folder) that signoff gives a command bench."""
+    return signoff_variables(corner=str, vdd=float, header=str, netlist=str, dir=Path)
 
 
 def built_liberty(pattern, corner):

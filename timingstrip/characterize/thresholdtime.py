@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -71,11 +70,8 @@ def read_waves(path):
 
 
 def main():
-    try:
-        corner, folder, temp = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]), \
-            float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise CharacterizeError(f"run by signoff only, with its SIGNOFF_ variables set ({error})") from None
+    # a post script has no header or netlist of its own, unlike a command bench
+    corner, folder, temp = run.signoff_variables(corner=str, dir=Path, temp=float)
     _, vm_rise_v, vm_fall_v = corner_thresholds(THRESHOLDS, corner, temp)
     log = folder / "run.log"
     try:
