@@ -53,9 +53,11 @@ study: extract
 	$(PYTHON) -m timingstrip.shd_study sweep
 	$(PYTHON) -m timingstrip.shd_study compare
 
+# the tests marked after_signoff read what signoff run has just left, such as a fault's run
 test: setup
 	$(call timed,pytest,$(PYTHON) -m pytest -q)
 	$(MAKE) --no-print-directory signoff
+	$(call timed,pytest after signoff,$(PYTHON) -m pytest -q -m after_signoff)
 
 clean:
 	rm -rf build

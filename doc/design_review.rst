@@ -49,12 +49,12 @@ First reading
      - The clock swap escapes the detection bench.
      - medium
      - Late data edges at W/2 and at Th + W/2, with W shorter than Th.
-     - Not built yet. ``edff_detect`` on clean and patched copies.
+     - ``edff_detect`` (T = 10 ns, Th = 5 ns, W = 2 ns) on the extracted edff_x1 meets ``edff_window_start`` and ``edff_window_end`` at both CI corners and ``edff_*_temps`` at -40, 27 and 125 C (``signoff run`` of 2026-12-20 on this commit's tree, with an earlier slow-shadow patch). ``tests/faults/edff_clock_swap.patch`` exchanges CLK and CLKS in the schematic and the generator's pins, and its ``[[fault]]`` entry is caught on ``edff_window_start`` in the same run, with ERR 0 for the window start at both CI corners. ``tests/test_edff_benches.py`` applies the patch to a copy of the schematic and requires the window start to be missed at tt.
    * - 8
      - A fault entry passes when its row fails at any corner, so the slow-shadow fault could also fail tt unnoticed.
      - medium
      - A project test reads the fault run and requires tt to pass and ss to fail.
-     - Not built yet.
+     - ``tests/faults/edff_slow_shadow.patch`` draws the two nfets of the shadow's input stage with 1.5 um channels, so that a rising D reaches the shadow late. In ``signoff sim`` of ``edff_detect`` on a copy of the tree with the patch applied and edff_x1 drawn and extracted again (2026-12-20), ERR of the window-end case is 1 at tt and 27 C and 0 at ss and 125 C, so its ``[[fault]]`` entry fails ``edff_window_end`` at ss alone. ``tests/test_faultrun.py::test_slow_shadow_fault_run``, which ``make test`` runs after ``signoff run``, reads that fault's run and requires ``err_window_end`` to be 1 at tt_027C_1v80 and 0 at ss_125C_1v60. The reader itself is tested on cases in ``tests/cases/faultrun/``, one of which also fails at tt and must not pass.
    * - 9
      - min_pulse_width on A is not a point where the cell fails.
      - medium
@@ -197,8 +197,8 @@ These cases were found by reading the plan, and none was simulated when they wer
    * - S4
      - Correct next-cycle data reaching D before CLKS falls raises a false ERR, and default timing checks pair the wrong edges.
      - D is held until hold after the same-cycle CLKS fall, the SDC checks that hold, and ``edff_early`` adds a next-data edge.
-     - Not built yet.
+     - ``edff_detect`` moves D to the next cycle's data 1 ns after CLKS falls, and the row ``edff_next_data`` (ERR at most 0) is met at both CI corners and all three temperatures (``signoff run`` of 2026-12-20 on this commit's tree, with an earlier slow-shadow patch). The Liberty's hold on CLKS is below zero at the smallest slew (-0.008 ns at tt and -0.062 ns at ss), and ``timingstrip/characterize/edffwindow.py`` checks every data edge of the bench against the Liberty's setup and hold (``doc/datasheet.rst``). The block's SDC does not exist yet, and ``review:edff_next_data`` in ``signoff/pending`` keeps that part open.
    * - S5
      - W < Th does not keep ERR valid before the next CLK edge, so an error can be lost.
      - W plus ERR settling and the reader's setup must be below the CLK low time, stated in the datasheet and checked in the block's SDC.
-     - Not built yet.
+     - ``doc/datasheet.rst`` states the rule and gives its margin for ``edff_detect`` from the Liberty: 1.707 ns at tt and 0.846 ns at ss, with edff_x1 itself as the reader. The block's SDC does not exist yet, and ``review:edff_window_low_time`` in ``signoff/pending`` keeps that part open.

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "settle"
 def test_configuration_matches_every_module():
     assert settle.mismatches() == []
     steps = settle.step_times(settle.CONFIG)
-    assert steps["shd_buf_x8"] == 3.0 and steps["hdr_rcv_x2"] == 5.0
+    assert steps["shd_buf_x8"] == 3.0 and steps["hdr_rcv_x2"] == 5.0 and steps["edff_x1"] == 2.5
 
 
 @pytest.mark.parametrize("case", ["differs", "shorter"])

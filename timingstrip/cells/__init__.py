@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ["tap_2h", "fill_2h", "decap_2h", "shd_buf_x8", "hdr_rcv_x2"]
+CELLS = ["tap_2h", "fill_2h", "decap_2h", "shd_buf_x8", "hdr_rcv_x2", "edff_x1"]
 
 
 def module(cell):

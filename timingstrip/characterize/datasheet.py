@@ -8,6 +8,7 @@ from timingstrip.characterize import CharacterizeError
 from timingstrip.characterize.liberty import groups, table
 
 RECEIVER = "hdr_rcv_x2"
+FLOP = "edff_x1"
 SYSTEM = ("shd_buf_x8", RECEIVER)
 # total transistor widths in um and the ratios printed in section III of the reference
 REFERENCE_WIDTHS = (("six-stage tapered buffer", 4400, 2.3), ("seven-stage tapered buffer", 6100, 3.2),
@@ -62,13 +63,25 @@ def summary(name, libraries, load_pf):
                 found = []
                 for p in pins:
                     timing = [t for t in groups(p, "timing") if t["attributes"].get("timing_type") == "min_pulse_width"]
-                    if not timing:
+                    if not timing or not groups(timing[0], kind):
                         break
                     index, values = table(timing[0], kind)
                     found.append((index[0][0], values[0][0]))
                 if found:
                     rows.append([f"{pin_name} min pulse width {label}, {found[0][0]:g} ns slew (ns)"]
                                 + [f"{v:.3f}" for _, v in found])
+            for timing_index, timing in enumerate(groups(pin, "timing")):
+                kind = timing["attributes"].get("timing_type", "")
+                if not kind.startswith(("setup_", "hold_")):
+                    continue
+                related = timing["attributes"]["related_pin"]
+                timings = [groups(p, "timing")[timing_index] for p in pins]
+                for table_kind, edge in (("rise_constraint", "rising"), ("fall_constraint", "falling")):
+                    index, _ = table(timing, table_kind)
+                    check, clock_edge = kind.split("_")
+                    rows.append([f"{pin_name} {check} on {related} {clock_edge}, {pin_name} {edge}, "
+                                 f"{index[0][0]:g} ns slew (ns)"]
+                                + [f"{table(t, table_kind)[1][0][0]:.3f}" for t in timings])
             continue
         for timing_index, timing in enumerate(groups(pin, "timing")):
             related = timing["attributes"]["related_pin"]
@@ -93,7 +106,7 @@ def delaytable(name, library, kind):
     rows = []
     for pin in groups(cell, "pin"):
         for timing in groups(pin, "timing"):
-            if timing["attributes"].get("timing_type") == "min_pulse_width":
+            if not groups(timing, kind):
                 continue
             index, values = table(timing, kind)
             header = ["slew (ns) \\\\ load (pF)"] + [f"{load:g}" for load in index[1]]
@@ -108,7 +121,7 @@ def negative(name, library):
     cell = groups(library, "cell", name)[0]
     for pin in groups(cell, "pin"):
         for timing in groups(pin, "timing"):
-            if timing["attributes"].get("timing_type") == "min_pulse_width":
+            if not groups(timing, "cell_rise"):
                 continue
             for kind in ("cell_rise", "cell_fall"):
                 if any(v < 0 for row in table(timing, kind)[1] for v in row):
@@ -196,6 +209,28 @@ def threshold_table(run, figures, corners):
         f"{RECEIVER} thresholds", ["figure"] + list(corners), rows)
 
 
+def flop_rules(libraries, bench=None):
+    """The timing rules of edff_x1 with their figures and the margins of the edff_detect bench."""
+    from timingstrip.characterize import edffwindow
+
+    times = edffwindow.bench_times(bench or edffwindow.BENCH)
+    corners = [_corner(lib) for lib in libraries]
+    found = [edffwindow.margins(times, groups(lib, "cell", FLOP)[0]) for lib in libraries]
+    rows = [[f"{case}: {what}"] + [f"{margins[k][2]:.3f}" for margins in found]
+            for k, (case, what, _) in enumerate(found[0])]
+    return [
+        "D must be stable from its setup before CLK rises until its hold after CLKS falls in the same "
+        "cycle. The flop and the shadow then hold the same data, and ERR rises only for an edge of D "
+        "between the rising edge of CLK and the falling edge of CLKS. ERR is valid from the falling edge "
+        "of CLKS to the next rising edge of CLK, so a flop on CLK reads it only if W, ERR's delay and "
+        "that flop's setup together are shorter than the CLK low time.", "",
+        f"The margins below are those of the bench ``edff_detect`` (T = {times['t_cycle']:g} ns, "
+        f"Th = {times['t_high']:g} ns, W = {times['t_window']:g} ns, edges of {times['t_edge'] * 1000:g} ps), "
+        "from the Liberty entries at the slew nearest the bench's edges. A margin at or below zero would "
+        "put a case inside the cell's setup or hold.", ""] + _list_table(
+        f"{FLOP} margins of edff_detect (ns)", ["case"] + corners, rows)
+
+
 def write(libraries, loads, run, generator, receiver=None):
     """The datasheet in reStructuredText; run names the characterisation that made the Liberty files.
     receiver is the (run, figures) of thresholds() for the HDR, printed only when its Liberty exists."""
@@ -221,6 +256,8 @@ def write(libraries, loads, run, generator, receiver=None):
         if any(negative(name, library) for library in libraries):
             lines += ["Entries below zero are delays where the output crossed 50 % before the input did, "
                       "on slow input ramps.", ""]
+        if name == FLOP:
+            lines += flop_rules(libraries)
         if name == RECEIVER:
             if receiver:
                 lines += threshold_table(*receiver, [_corner(lib) for lib in libraries])

@@ -102,6 +102,13 @@ def templates(cell):
                       f'    index_1 ("{_row(pin["pulse"]["slews"])}");',
                       "  }"]
             break
+    for pin in cell["inputs"].values():
+        for constraint in pin.get("constraints", []):
+            lines += [f'  lu_table_template ("constraint_{name}") {{',
+                      '    variable_1 : related_pin_transition;',
+                      f'    index_1 ("{_row(constraint["slews"])}");',
+                      "  }"]
+            return lines
     return lines
 
 
@@ -134,6 +141,13 @@ def cell_group(cell):
         lines.append(f"    cell_leakage_power : {_number(sum(values) / len(values))};")
         for when, value in cell["leakage"]:
             lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_number(value)};", "    }"]
+    for kind, state, clock, data in cell.get("sequential", []):
+        if kind == "ff":
+            lines += [f'    ff ("{state}", "{state}_N") {{', f'      clocked_on : "{clock}";',
+                      f'      next_state : "{data}";', "    }"]
+        else:
+            lines += [f'    latch ("{state}", "{state}_N") {{', f'      enable : "{clock}";',
+                      f'      data_in : "{data}";', "    }"]
     lines += pg_pins(cell)
     power = "VPWR" if "VPWR" in cell["supplies"] else None
     ground = "VGND" if "VGND" in cell["supplies"] else None
@@ -143,13 +157,23 @@ def cell_group(cell):
                   f"      rise_capacitance : {pin['rise_capacitance']:.6f};",
                   f"      fall_capacitance : {pin['fall_capacitance']:.6f};",
                   f"      max_transition : {_number(pin['max_transition'])};"]
+        if pin.get("clock"):
+            lines.append("      clock : true;")
         if pin.get("pulse"):
             pulse = pin["pulse"]
             lines += ["      timing () {",
                       f'        related_pin : "{pin_name}";',
                       "        timing_type : min_pulse_width;"]
-            lines += _table("rise_constraint", f"pulse_{name}", [pulse["slews"]], pulse["high"], 8)
-            lines += _table("fall_constraint", f"pulse_{name}", [pulse["slews"]], pulse["low"], 8)
+            for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                if level in pulse:
+                    lines += _table(kind, f"pulse_{name}", [pulse["slews"]], pulse[level], 8)
+            lines.append("      }")
+        for constraint in pin.get("constraints", []):
+            lines += ["      timing () {",
+                      f'        related_pin : "{constraint["related"]}";',
+                      f"        timing_type : {constraint['type']};"]
+            lines += _table("rise_constraint", f"constraint_{name}", [constraint["slews"]], constraint["rise"], 8)
+            lines += _table("fall_constraint", f"constraint_{name}", [constraint["slews"]], constraint["fall"], 8)
             lines.append("      }")
         lines.append("    }")
     for pin_name, pin in cell["outputs"].items():
@@ -158,10 +182,10 @@ def cell_group(cell):
                   f"      max_capacitance : {_number(pin['max_capacitance'])};"]
         for arc in pin["arcs"]:
             index = [arc["slews"], arc["loads"]]
-            lines += ["      timing () {",
-                      f'        related_pin : "{arc["related"]}";',
-                      f"        timing_sense : {arc['sense']};",
-                      "        timing_type : combinational;"]
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+            if arc.get("sense"):
+                lines.append(f"        timing_sense : {arc['sense']};")
+            lines.append(f"        timing_type : {arc.get('type', 'combinational')};")
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(kind, f"delay_{name}", index, arc[kind], 8)
             lines.append("      }")
@@ -316,14 +340,14 @@ def read(path):
 
 
 def transitions(library, cell):
-    """Every rise_transition and fall_transition entry of a cell's combinational arcs."""
+    """Every rise_transition and fall_transition entry of a cell's delay arcs."""
     found = groups(library, "cell", cell)
     if len(found) != 1:
         raise CharacterizeError(f"the Liberty has {len(found)} cells named {cell}")
     values = []
     for pin in groups(found[0], "pin"):
         for timing in groups(pin, "timing"):
-            if timing["attributes"].get("timing_type") == "min_pulse_width":
+            if not groups(timing, "rise_transition") and not groups(timing, "fall_transition"):
                 continue
             for kind in ("rise_transition", "fall_transition"):
                 values += table(timing, kind)[1]

@@ -1,6 +1,7 @@
 import itertools
 
 from timingstrip.characterize import CharacterizeError
+from timingstrip.characterize import sequential
 from timingstrip.characterize.model import sense
 
 # leakage in nW times a window in ns, in pJ
@@ -59,6 +60,9 @@ def assemble(models, results, corner):
         found = found_corner.get(model.name)
         if not found:
             raise CharacterizeError(f"{model.name}: no results at {corner.name}")
+        if model.sequential:
+            cell.update(sequential.cell_views(model, found, corner.name))
+            continue
         leakage = _leakage(model, found)
         cell["leakage"] = [(when(model.inputs, v), value) for v, value in leakage.items()]
 

@@ -24,6 +24,10 @@ class Model:
     pulse_slews: tuple = ()
     nulled: dict = field(default_factory=dict)
     settle_ns: float = 0.0
+    # state name: ("ff", clock, data) or ("latch", enable, data)
+    states: dict = field(default_factory=dict)
+    # inner net: its value as a function of inputs and states, for the operating point of a start
+    state_nodes: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -40,6 +44,10 @@ class Model:
     @property
     def physical(self):
         return not self.functions
+
+    @property
+    def sequential(self):
+        return bool(self.states)
 
 
 def parse(expression):
@@ -159,15 +167,22 @@ def from_module(name, found_ports, cell_area, module=None):
     model = Model(name, tuple(found_ports), cell_area, functions,
                   tuple(getattr(module, "PULSE_WIDTH", ())), tuple(getattr(module, "SLEWS_NS", ())),
                   tuple(getattr(module, "LOADS_PF", ())), tuple(getattr(module, "PULSE_SLEWS_NS", ())),
-                  dict(getattr(module, "PULSE_NULLED", {})), float(getattr(module, "SETTLE_NS", 0.0)))
+                  dict(getattr(module, "PULSE_NULLED", {})), float(getattr(module, "SETTLE_NS", 0.0)),
+                  dict(getattr(module, "STATES", {})), dict(getattr(module, "STATE_NODES", {})))
     if functions and (len(model.slews) < 2 or len(model.loads) < 2 or model.settle_ns <= 0):
         raise CharacterizeError(f"{name}: a cell with outputs needs SLEWS_NS, LOADS_PF and SETTLE_NS")
     if model.pulse and not model.pulse_slews:
         raise CharacterizeError(f"{name}: a pulse width needs PULSE_SLEWS_NS")
-    for function in functions.values():
+    for state, (kind, clock, data) in model.states.items():
+        if kind not in ("ff", "latch") or clock not in model.inputs or data not in model.inputs:
+            raise CharacterizeError(f"{name}: state {state} is {kind} on {clock} and {data}, not a flip-flop or "
+                                    "latch on two inputs")
+    if model.states and not model.state_nodes:
+        raise CharacterizeError(f"{name}: a cell with states needs STATE_NODES")
+    for function in list(functions.values()) + list(model.state_nodes.values()):
         for token in re.findall(r"[A-Za-z_]\w*", function):
-            if token not in model.inputs:
-                raise CharacterizeError(f"{name}: function {function!r} names {token}, which is no input")
+            if token not in model.inputs and token not in model.states:
+                raise CharacterizeError(f"{name}: function {function!r} names {token}, which is no input or state")
     return model
 
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from timingstrip import spice
-from timingstrip.characterize import CharacterizeError, decks, model
+from timingstrip.characterize import CharacterizeError, decks, model, sequential
 from timingstrip.characterize.model import sense
 from timingstrip.spice import SpiceError
 
@@ -19,12 +19,13 @@ PULSE_TRIES = 8
 PULSE_LONGEST_NS = 2.5
 PULSE_SHORTEST_NS = 0.05
 # the longest processes start first
-ORDER = {"pulse": 0, "arc": 1, "leakage": 2}
+ORDER = {"pulse": 0, "setup": 0, "hold": 0, "width": 0, "arc": 1, "leakage": 2}
 
 
 @dataclass(frozen=True)
 class Job:
-    """One ngspice process: a cell's arc, leakage or pulse width at one corner."""
+    """One ngspice process: a cell's arc, leakage, pulse width or constraint at one corner. A
+    constraint's pin is the clock, its output the state and its edge the data's."""
     cell: str
     kind: str
     corner: str
@@ -145,6 +146,10 @@ def jobs(models, corners):
         for model in models:
             if model.physical:
                 continue
+            if model.sequential:
+                found += sequential.jobs(model, corner, lambda kind, pin, output, edge, name=model.name, at=corner:
+                                         Job(name, kind, at, pin, output, edge))
+                continue
             found.append(Job(model.name, "leakage", corner))
             for output in model.outputs:
                 for pin in model.inputs:
@@ -160,6 +165,9 @@ def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
     is the arc's time step."""
     slews, loads = model.slews, model.loads
     vdd = corner.vdd
+    if model.sequential:
+        return sequential.execute(job, model, corner, folder, netlist, read,
+                                  lambda deck: spice.execute(deck, corner, folder, [netlist]))
     if job.kind == "arc":
         arc_sense = sense(model.functions[job.output], job.pin, model.inputs)
         deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd, step_ps)

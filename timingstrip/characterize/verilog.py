@@ -53,19 +53,82 @@ def module(cell, load_pf, generator):
         lines.append(f"  {'supply0' if kind in ('primary_ground', 'pwell') else 'supply1'} {s};")
     lines.append("`endif")
 
+    states = {g["name"]: g for kind in ("ff", "latch") for g in groups(cell, kind)}
     specify = []
+    if states:
+        lines += _sequential(cell, states, outputs, inputs)
+        specify += _timing_checks(cell, inputs)
     for pin in outputs:
         function = pin["attributes"].get("function", "").strip()
-        if function not in inputs:
+        if states:
+            lines.append(f"  assign {pin['name']} = {function.replace('!', '~')};")
+        elif function not in inputs:
             raise CharacterizeError(f"{name}: function {function!r} of {pin['name']} has no primitive here")
-        lines.append(f"  buf ({pin['name']}, {function});")
+        else:
+            lines.append(f"  buf ({pin['name']}, {function});")
         for timing in groups(pin, "timing"):
             related = timing["attributes"]["related_pin"]
             rise, rise_load = _specify_entry(timing, "cell_rise", load_pf)
             fall, fall_load = _specify_entry(timing, "cell_fall", load_pf)
             specify.append(f"    // smallest slew, {rise_load:g} pF")
-            specify.append(f"    ({related} => {pin['name']}) = ({rise:.3f}, {fall:.3f});")
+            if timing["attributes"].get("timing_type") == "rising_edge":
+                source = _data(states, related)
+                polarity = "+" if function in states else ""
+                specify.append(f"    (posedge {related} => ({pin['name']} {polarity}: {source})) = ({rise:.3f}, {fall:.3f});")
+            else:
+                specify.append(f"    ({related} => {pin['name']}) = ({rise:.3f}, {fall:.3f});")
     if specify:
         lines += ["  specify"] + specify + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def _data(states, clock):
+    """The data input of the state element that a clock drives."""
+    for group in states.values():
+        attributes = group["attributes"]
+        if clock in (attributes.get("clocked_on"), attributes.get("enable")):
+            return attributes.get("next_state") or attributes.get("data_in")
+    raise CharacterizeError(f"no flip-flop or latch is clocked by {clock}")
+
+
+def _sequential(cell, states, outputs, inputs):
+    """Registers and the always blocks of the cell's flip-flops and latches."""
+    lines = [f"  reg {', '.join(states)};"]
+    for name, group in states.items():
+        attributes = group["attributes"]
+        if group["type"] == "ff":
+            clock, data = attributes.get("clocked_on"), attributes.get("next_state")
+            if clock not in inputs or data not in inputs:
+                raise CharacterizeError(f"{cell['name']}: flip-flop {name} on {clock} and {data}, not two inputs")
+            lines.append(f"  always @(posedge {clock}) {name} <= {data};")
+        else:
+            enable, data = attributes.get("enable"), attributes.get("data_in")
+            if enable not in inputs or data not in inputs:
+                raise CharacterizeError(f"{cell['name']}: latch {name} on {enable} and {data}, not two inputs")
+            lines.append(f"  always @({enable} or {data}) if ({enable}) {name} <= {data};")
+    return lines
+
+
+def _timing_checks(cell, inputs):
+    """$setuphold and $width entries at the smallest slew: each the larger of its two tables."""
+    checks = []
+    edges = {"rising": "posedge", "falling": "negedge"}
+    for pin in groups(cell, "pin"):
+        pairs = {}
+        for timing in groups(pin, "timing"):
+            kind = timing["attributes"].get("timing_type", "")
+            related = timing["attributes"].get("related_pin")
+            if kind == "min_pulse_width":
+                for table_kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if groups(timing, table_kind):
+                        checks.append(f"    $width({edge} {related}, {table(timing, table_kind)[1][0][0]:.3f});")
+            elif kind.startswith(("setup_", "hold_")):
+                check, when = kind.split("_")
+                value = max(table(timing, "rise_constraint")[1][0][0], table(timing, "fall_constraint")[1][0][0])
+                pairs.setdefault((related, edges[when]), {})[check] = value
+        for (related, edge), found in pairs.items():
+            if set(found) != {"setup", "hold"}:
+                raise CharacterizeError(f"{cell['name']}: {pin['name']} on {related} lacks a setup or a hold")
+            checks.append(f"    $setuphold({edge} {related}, {pin['name']}, {found['setup']:.3f}, {found['hold']:.3f});")
+    return checks

@@ -1,5 +1,5 @@
 [library]
-cells = ["tap_2h", "fill_2h", "decap_2h", "shd_buf_x8", "hdr_rcv_x2"]
+cells = ["tap_2h", "fill_2h", "decap_2h", "shd_buf_x8", "hdr_rcv_x2", "edff_x1"]
 
 [[cell]]
 name = "shd_buf_x8"
@@ -8,3 +8,7 @@ step_ns = 3.001
 [[cell]]
 name = "hdr_rcv_x2"
 step_ns = 5.0
+
+[[cell]]
+name = "edff_x1"
+step_ns = 2.5

@@ -1,6 +1,6 @@
 # timingstrip
 
-timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h`, the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`) and the hysteresis receiver `hdr_rcv_x2` (`doc/hdr_rcv_x2.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all five (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
+timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h`, the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`), the hysteresis receiver `hdr_rcv_x2` (`doc/hdr_rcv_x2.rst`) and the error-detecting flip-flop `edff_x1` (`doc/edff_x1.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all six (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ On a fresh machine, from the project root:
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts, characterises every cell into `build/lib/` and `build/verilog/`, and runs `signoff run signoff/timingstrip.toml` |
-| `make test` | the same set-up, then the pytest suites, then the whole chain of `make` |
+| `make test` | the same set-up, then the pytest suites, then the whole chain of `make`, then the tests marked `after_signoff`, which read what that `signoff run` left (the slow-shadow fault's run) |
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
@@ -25,7 +25,13 @@ The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them") and leaves it to the project. The bench `shd_mpw` judges it: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
 
-A cell that goes on settling after its output edge states that time once, as `SETTLE_NS` in its module: 3 ns for the nulling of `shd_buf_x8` and 5 ns for the arming latch of `hdr_rcv_x2`. The characteriser adds it to every edge's window, and `signoff/timingstrip.toml` gives the same value to `signoff` as the cell's `step_ns`, the least time of each vector in its logic and arc runs, so that its energy runs also see the settled edge. `tests/test_settle.py` fails when the two differ or a cell with `SETTLE_NS` has no `step_ns`.
+A cell that goes on settling after its output edge states that time once, as `SETTLE_NS` in its module: 3 ns for the nulling of `shd_buf_x8`, 5 ns for the arming latch of `hdr_rcv_x2` and 2.5 ns for ERR of `edff_x1` at its largest load. The characteriser adds it to every edge's window, and `signoff/timingstrip.toml` gives the same value to `signoff` as the cell's `step_ns`, the least time of each vector in its logic and arc runs, so that its energy runs also see the settled edge. `tests/test_settle.py` fails when the two differ or a cell with `SETTLE_NS` has no `step_ns`.
+
+### Sequential cells
+
+A cell with flip-flops or latches states them in its module as `STATES` (`edff_x1`: IQ, a flip-flop on CLK, and IS, a latch open while CLKS is high, both on D), with `STATE_NODES`, the inner net that holds each state. `timingstrip/characterize/sequential.py` works out from these and the output functions which edge moves which output from which settled state, and runs every such start: the inputs take their levels and the state nets are given to the operating point with `.ic`, then the measured edge follows. An arc's delay at each table point is that of its slowest start, its slew the largest and its energy the mean over the starts. Setup, hold and min_pulse_width are bisections (8 steps over 2 ns) for the least offset or width at which the output moves as with a wide margin, at most 1 % later and with no return across VDD/2, and a latch's hold keeps ERR within 10 % of VDD of its level. These are `signoff`'s own criteria as its arcs check reports them ("works ... with no glitch and under 1 % push-out"). The constraint tables are indexed by the clock's slew, with D's slew equal to it, and the pulse widths of CLK and CLKS only at 0.01 and 0.05 ns, because at 0.15 ns the narrowest pulse that the ramps allow already works. Leakage is given for each settled state, by the inputs and the outputs. A CLKS low pulse moves no output, so CLKS has a high pulse width only. One process runs each arc, each setup and hold of each data edge on each clock, each pulse width and the leakage, at each corner: 16 for `edff_x1` at a corner.
+
+The Verilog model of a sequential cell has a register for each state, `always` blocks after the Liberty's `ff` and `latch` groups, the output functions as `assign`, edge-sensitive `specify` paths from the clocks, and `$setuphold` and `$width` checks from the smallest slew, each the larger of its rise and fall tables.
 
 ### Figures that signoff does not judge
 
@@ -40,6 +46,9 @@ A cell that goes on settling after its output edge states that time once, as `SE
 | capacitance and leakage of `decap_2h` | no Liberty arc | bench `decap`, rows `decap_cap` and `decap_leak` |
 | VGND on both outer rails and VPWR on the middle one | a double-height cell with both rails swapped in GDS and LEF passes | `tests/test_rails.py` |
 | the receiver's thresholds and the SHD's delay to them | no Liberty figure | bench `hdr_dc` (rows `hdr_*`); the `system` bench prints the SHD's delay to each corner's VM+ and VM- from `doc/hdr_thresholds.toml`, with no row |
+| setup, hold and min_pulse_width of `edff_x1` | the cell works at each and is disturbed 30 % (at least 30 ps) short of it, at one grid point | the characteriser's bisection, whose criteria are in the paragraph above; `tests/test_sequential.py` checks the search's bracketing and the largest start in both orders |
+| ERR for data edges around the shadow window | no Liberty figure | bench `edff_detect`, rows `edff_early`, `edff_window_start`, `edff_window_end` (locked) and `edff_next_data`, `edff_*_temps` at -40, 27 and 125 C; `tests/test_edff_benches.py` runs the bench on the schematic and the window-start case again with its state nets read; `timingstrip/characterize/edffwindow.py` checks every data edge of the bench against the Liberty's setup and hold (`tests/test_sequential.py`) |
+| clock-to-Q and setup against the kit's `dfxtp_1` | no Liberty figure | bench `edff_compare`, stretch rows `edff_*_ratio_*` that gate nothing; `tests/test_edff_benches.py` compares the bench's clock-to-Q of `edff_x1` with the characteriser's deck on the schematic (3 %) and that of `dfxtp_1` with the kit's tt Liberty |
 | antenna ratios | not run ("antenna rules are not run") | not checked by the project either |
 
 ## Tools the project needs
@@ -84,6 +93,9 @@ A cell that goes on settling after its output edge states that time once, as `SE
 | `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, garbled threshold files, and threshold files read from the bench logs of a run in `tests/cases/signoff_spec/` (a missing log, a garbled figure and an absent figure must fail) |
 | `tests/test_settle.py` | each cell's `step_ns` in `signoff/timingstrip.toml` against its module's `SETTLE_NS`: step times 1 ps either side of it, a missing `step_ns`, a `[library]` default that reaches cells without `SETTLE_NS`, and garbled, non-numeric and absent configurations, which must fail |
 | `tests/test_thresholdtime.py` | the `system` bench's post script: crossings of a hand-worked line in each sense, a level 1 mV inside and 1 mV past its swing, the delays and ratios with the two thresholds in both orders, a chain delay of zero, a corner missing from the threshold file or asked at another temperature, and a garbled, three-column or absent waveform and a missing bench log, which must fail |
+| `tests/test_sequential.py` | the sequential characteriser on `edff_x1`'s views: the flip-flop and latch behaviour, the 24 settled starts, the arcs and their kinds (a latch alone is positive or negative unate), the starts of each setup, hold and pulse, the state nets' values, the largest search result and the slowest arc start taken in both orders, an unbracketed search, an output off its rail, a leakage state that the operating point missed and a missing result, which must fail, one process per arc, constraint and pulse, the deck's `.ic` and edges, the Liberty and Verilog writers on `tests/cases/edff/edff_small.lib` (a setup without its hold must fail), and the margins of `edff_detect` against that Liberty: W/2 and the early edge 1 ps either side of the setup, and a bench without its times or a Liberty without the cell, which must fail |
+| `tests/test_edff_benches.py` | `edff_detect` on the schematic of `edff_x1` at tt, the window-start case again with the flop's and the shadow's state nets read, both fault patches applied to a copy of the schematic (the slow shadow must still detect at tt, the clock swap must miss the window start; the slow shadow's miss at ss shows only with the layout's wiring, and is read from its fault run), and `edff_compare`'s clock-to-Q against the characteriser's deck and the kit's Liberty |
+| `tests/test_faultrun.py` | the reader of a fault's run: caught at ss and passing at tt, a run that also fails tt, corners swapped, a garbled or missing log and a level that is neither 0 nor 1, which must fail. Its test marked `after_signoff` reads the slow-shadow fault's run that `signoff run` has just left |
 | `tests/test_shd_study.py` | the study's sweep points, saturation-current factors against single fingers times their counts, widths and areas against sums written in the test, and a comparison without extracted netlists, which must fail |
 
 ### Listed misses
@@ -96,4 +108,4 @@ A case that fails stays in the suite and is listed here; it does not fail CI.
 
 ## Faults
 
-`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. `tests/faults/hdr_sizing_swap.patch` exchanges the sizing of the input stages QU and QD of `hdr_rcv_x2` in the schematic and in the generator; it must fail the hysteresis row and the rows of the QU and QD switching points. Each patch says in its first lines that it is a deliberate test bug. A fault's build draws and extracts only the cell that its patch touches (`make gds extract CELLS=...`), because the copy of the project carries the build of the others.
+`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. `tests/faults/hdr_sizing_swap.patch` exchanges the sizing of the input stages QU and QD of `hdr_rcv_x2` in the schematic and in the generator; it must fail the hysteresis row and the rows of the QU and QD switching points. `tests/faults/edff_clock_swap.patch` exchanges CLK and CLKS of `edff_x1` in the schematic and the pins of the generator; it must fail `edff_window_start`. `tests/faults/edff_slow_shadow.patch` draws the two nfets of the shadow latch's input stage with 1.5 um channels; it must fail `edff_window_end`, and `tests/test_faultrun.py` reads its run after `signoff run` and requires tt to detect and ss to miss, because a fault entry passes when its row fails at any corner. Each patch says in its first lines that it is a deliberate test bug. A fault's build draws and extracts only the cell that its patch touches (`make gds extract CELLS=...`), because the copy of the project carries the build of the others.
