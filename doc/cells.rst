@@ -22,11 +22,11 @@ Row cells
      - rails, n-well and markers only
    * - ``decap_2h``
      - 6
-     - two nfet_01v8 gate capacitors (0.65 x 1 um, gate on VPWR) and two pfet_01v8_hvt gate capacitors (1 x 1 um, gate on VGND)
+     - two nfet_01v8 gate capacitors (0.65 x 1.93 um, gate on VPWR) and two pfet_01v8_hvt gate capacitors (0.89 x 1.93 um, gate on VGND)
 
 ``tap_2h`` has the ports VGND and VPWR. ``fill_2h`` and ``decap_2h`` also carry VNB (substrate) and VPB (n-well) as body pins, as the kit's cells do.
 
-In ``decap_2h`` the two pfets share one poly gate, which runs across the middle rail. Each nfet gate is contacted on the right and joined to VPWR through li1. The pfet gate is contacted on the left in each half and joined to VGND. All poly contacts of a half lie in one npc band across the cell, because the kit's cells draw npc that way and a shorter piece fails npc spacing beside them. The ``decap`` bench (``benches/decap.sp``) gives the small-signal capacitance between the rails at VDD from an AC run at 1 MHz, and the magnitude of the DC supply current. The figures below come from ``signoff run signoff/timingstrip.toml --only spec`` on the extracted netlist, run on 2026-12-19.
+In ``decap_2h`` each device runs across the whole cell, with a source and drain contact column at either end, so the channel length is the cell width less the two diffusion ends. The two pfets share one poly gate, which runs across the middle rail. The gate contacts lie between the nfet and pfet rows of each half, over the contact columns. The nfet gate is contacted on the right, a contact space above its diffusion, and joined to VPWR through li1 that rises past the pfet's right column. The pfet gate is contacted on the left, a poly space above the nfet's end cap, and joined to VGND through li1 that falls past the nfet's left column. The pfet starts where its psdm clears that contact, which sets its width of 0.89 um. Both poly contacts of a half lie in one npc band across the cell, because the kit's cells draw npc that way and a shorter piece fails npc spacing beside them. The ``decap`` bench (``benches/decap.sp``) gives the small-signal capacitance between the rails at VDD from an AC run at 1 MHz, and the magnitude of the DC supply current. The figures below come from the bench runs of the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1 on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -36,15 +36,15 @@ In ``decap_2h`` the two pfets share one poly gate, which runs across the middle 
      - ss_125C_1v60
      - limit
    * - capacitance (fF)
-     - 29.06
-     - 28.55
+     - 49.72
+     - 48.79
      - at least 23
    * - leakage (nA)
-     - 6.9e-9
-     - 2.1e-8
+     - 4.2e-8
+     - 1.4e-8
      - at most 0.01
 
-The gate area alone gives 27.15 fF with the oxide thickness of the kit's model cards (4.148 nm for nfet_01v8, 4.23 nm for pfet_01v8_hvt), and ``tests/test_decap.py`` requires the bench on the schematic to lie within 20 % of that. The extracted figure is higher by the wiring capacitance. The kit's 1.8 V models carry no gate tunnelling current and every junction of the cell sits at zero bias, so the leakage figure is simulator residue. The n-well to substrate diode is not in the extracted netlist. The leakage row therefore catches a conducting path through the cell's devices, and ``tests/test_decap.py`` shows that a decap with one nfet wired across the rails exceeds it.
+The gate area alone gives 48.93 fF with the oxide thickness of the kit's model cards (4.148 nm for nfet_01v8, 4.23 nm for pfet_01v8_hvt), and ``tests/test_decap.py`` requires the bench on the schematic (46.28 fF at tt) to lie within 20 % of that. The extracted figure is higher by the wiring capacitance. The cell holds 3.31 fF per um2 at tt, against 3.44 for the kit's decap_12 in the same area, whose channels are 4.73 um long. The kit's 1.8 V models carry no gate tunnelling current and every junction of the cell sits at zero bias, so the leakage figure is simulator residue. The n-well to substrate diode is not in the extracted netlist. The leakage row therefore catches a conducting path through the cell's devices, and ``tests/test_decap.py`` shows that a decap with one nfet wired across the rails exceeds it.
 
 shd_buf_x8
 ----------
@@ -56,20 +56,12 @@ hdr_rcv_x2
 
 A non-inverting receiver for slow edges after section II of the same reference, 23 sites wide (57.6 um2). Y rises when A passes VM+ upward and falls when A passes VM- downward, with VM+ below VM-, so it switches early on both edges. An arming latch set and reset from the outputs of the input stages QU and QD selects the threshold, and one OAI21 steering gate drives Y, two inversions after A. The latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, so Y changes exactly once on a slow ramp. ``doc/hdr_rcv_x2.rst`` gives the circuit, the sizing, the thresholds per corner and temperature, the comparison with kit buf_2 on slow edges and the system against the tapered chain. After extraction the cell meets every ``hdr_dc`` row at both CI corners and -40, 27 and 125 C (least hysteresis 0.172 V at ss and -40 C) and its slow-edge rows, and the system rows miss (1.90 rising and 1.53 falling at tt), listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 5d566a2). A is a 27 fF load.
 
-Planned cells
--------------
-
-The cells below are not drawn yet. Each has a row in ``signoff/pending``. The rules listed with them come from a second reading of the plan and bind the design when it is built.
-
 edff_x1
-~~~~~~~
+-------
 
-An error-detecting flip-flop: a master-slave flop on CLK, a shadow latch transparent while CLKS is high, and ERR as their exclusive OR.
-
-- D must be stable from setup before the rising edge of CLK until hold after the falling edge of CLKS of the same cycle. Data launched by the same CLK edge that reaches D before CLKS falls otherwise raises a false ERR. The block's SDC checks hold at that same-cycle CLKS edge, and ``edff_early`` also applies a next-data edge after the CLK edge.
-- W, plus the settling time of ERR and the reader's setup time, must be less than the low time of CLK. Otherwise ERR is valid only after the next rising edge of CLK, when Q and the shadow already agree. The datasheet states this bound and the block's SDC checks it.
+An error-detecting flip-flop: a master-slave flop on CLK, a shadow latch transparent while CLKS is high, and ERR as their exclusive OR, 25 sites wide (62.56 um2). ``doc/edff_x1.rst`` gives the circuit, the timing rules and the detection and comparison benches.
 
 lineload_x1
-~~~~~~~~~~~
+-----------
 
-A capacitive line load of nfet and pfet gate capacitors with their sources and drains on the rails, with its own bench in place of logic and arcs.
+A capacitive line load of two nfet_01v8 and two pfet_01v8_hvt gate capacitors (0.65 x 0.7 and 1.0 x 0.7 um) with their sources and drains on the rails, 4 sites wide (10.01 um2), about 13.8 fF at tt. It has its own bench in place of logic and arcs. ``doc/lineload_x1.rst`` gives the cell, its capacitance per corner and temperature, the make-up of each line and the chain and ring benches that compare lines of shd_buf_x8 and hdr_rcv_x2 with lines of the kit's buf_16.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
+The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. A reading of the changed plan for the block and the line load found B19 to B23, numbered 19 to 23 in that reading. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
 
 First reading
 -------------
@@ -19,7 +19,7 @@ First reading
      - The SHD output is undefined at DC and at power-up when a cross-coupled keeper holds it.
      - high
      - Y is held by a weak static path from A, so Y equals A at DC.
-     - ``shd_dc_low`` and ``shd_dc_high`` from ``.op`` at both CI corners on the extracted netlist, both met in the ``signoff run`` of 2026-12-20 on commit 29335b9 (Y/VDD at most 5.2e-4 low and at least 0.999998 high). ``tests/test_shd_benches.py`` runs the same bench on a copy whose static path is replaced by a cross-coupled keeper, which fails a row. The ring from a cold ``.op`` and the chain launched five times wait for hdr_rcv_x2 and lineload_x1.
+     - ``shd_dc_low`` and ``shd_dc_high`` from ``.op`` at both CI corners on the extracted netlist, both met in the ``signoff run`` of 2026-12-20 on commit 29335b9 (Y/VDD at most 5.2e-4 low and at least 0.999998 high). ``tests/test_shd_benches.py`` runs the same bench on a copy whose static path is replaced by a cross-coupled keeper, which fails a row. The bench ``chain`` launches both chains five times from a cold ``.op``, and the rows ``chain_shd_spread_rise`` and ``chain_shd_spread_fall`` hold the five whole delays within 1 % of each other (at most 0.72 %). The bench ``ring`` starts from a cold ``.op`` with EN low, and its rows need a running ring. All are met at both CI corners and -40, 27 and 125 C in the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1.
    * - 2
      - Device sizes at the stated limits have no model: nfet_01v8 at W = 0.36 um at every corner, pfet_01v8_hvt 0.42 x 0.5 and 0.42 x 0.6 um at ss.
      - high
@@ -64,7 +64,7 @@ First reading
      - The ring's edge spacing can be shorter than the SHD's drive window.
      - medium
      - The drive window covers Y's swing at the largest table load, or ends on Y itself.
-     - ``shd_window_rise`` and ``shd_window_fall`` require Y at 90 % of its swing into 0.5 pF, the largest table load, before the final gate is back at half swing; met on the extracted netlist with at least 0.35 ns to spare at tt and 0.78 ns at ss (``signoff run`` of 2026-12-20 on commit 29335b9). On the schematic at tt the rising window does not cover 0.5 pF: ``tests/test_shd_benches.py::test_full_pulses_at_tt`` is a listed miss in ``README.md``. The window is not ended by Y itself. The ``ring`` bench waits for the other cells.
+     - ``shd_window_rise`` and ``shd_window_fall`` require Y at 90 % of its swing into 0.5 pF, the largest table load, before the final gate is back at half swing; met on the extracted netlist with at least 0.35 ns to spare at tt and 0.78 ns at ss (``signoff run`` of 2026-12-20 on commit 29335b9). On the schematic at tt the rising window does not cover 0.5 pF: ``tests/test_shd_benches.py::test_full_pulses_at_tt`` is a listed miss in ``README.md``. The window is not ended by Y itself. The bench ``ring`` gives the least high and low time at every SHD input of a five-stage ring less the largest min_pulse_width of A in the corner's Liberty (rows ``ring_high`` and ``ring_low``), and the least time from a final gate back past 90 % of its swing to the next edge of A (row ``ring_nulling``), at both CI corners and -40, 27 and 125 C; all are met in the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1.
    * - 11
      - The rule table cannot be tested on the kit's KLayout deck alone, which reports nothing without ``feol`` and ``beol`` and lacks difftap.8, difftap.9, poly.7, poly.8, licon.5c and hvtp.4.
      - medium
@@ -168,6 +168,46 @@ After extraction
      - medium
      - Each cell states its settling time once, as ``SETTLE_NS`` in its module. The characteriser adds it to every edge's window, and the configuration gives signoff the same value as the cell's ``step_ns``.
      - ``tests/test_settle.py`` fails where the two differ or ``step_ns`` is missing. In the ``signoff run`` of 2026-12-20 on commit 4570d20 every arcs item passes at both CI corners, the energies at ss within 0.7 % (shd_buf_x8 408.8 fJ against 406.1 fJ, hdr_rcv_x2 288.4 fJ against 290.4 fJ). The bench ``hdr_energy`` stays as the project's tighter bound on the receiver's internal energy (3 % of the first table point simulated again with 20 ns per edge).
+
+Block and line load
+-------------------
+
+The block, the line-load cell and the chain and ring benches were read again after the central cells were built. B19 to B21 belong to the routed block, which is not built yet and has the rows ``timingstrip:routed`` and ``block:routed`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - B19
+     - shd_buf_x8 (15.64 um) cannot be placed among the platform's kit taps, which leave no gap wider than 13.34 um under a double row.
+     - high
+     - Double rows and ``unithd`` rows in separate regions, with the project's own tap script.
+     - Not built yet: the routed block.
+   * - B20
+     - Synthesis and the floorplan remove every lineload_x1, a cell with an input and no output.
+     - high
+     - ``(* keep *)`` on every lineload_x1 and ``set_dont_touch`` on the line nets before the floorplan.
+     - Not built yet: the routed block and its test that counts the lineload_x1 cells of every line in the final DEF.
+   * - B21
+     - The kit's Verilog models carry zero ``specify`` delays, so the block testbench cannot see the kit chain.
+     - medium
+     - An SDF from OpenSTA with the tt Liberty and the routed parasitics.
+     - Not built yet: the block testbench.
+   * - B22
+     - With equal lineload counts the kit lines are lighter than the SHD lines by the difference of the receivers' pins (buf_16 13.6 fF, hdr_rcv_x2 27.2 fF at tt).
+     - medium
+     - Lines matched in total capacitance. lineload_x1 is sized to 13.8 fF at tt, so a kit line carries one cell more than an SHD line (17 against 16).
+     - The bench ``chain`` prints the charge over VDD into each of its eight lines. Row ``chain_line_match`` (at most 5 fF between the SHD and buf_16 line of a stage) is met at both CI corners and -40, 27 and 125 C, at most 1.58 fF, in the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1. In the same run ``chain_line_max`` (265 fF) is met, and ``chain_line_min`` (235 fF) misses at ss_125C_1v60 at -40 and 27 C (224.4 and 232.7 fF), because the gate capacitors hold less charge at 1.6 V and at -40 C; the miss is listed in ``signoff/pending``. The routed block's line capacitances are not built yet.
+   * - B23
+     - The ``ring`` bench measures a kit buf_16 ring that the block did not hold.
+     - medium
+     - The bench and the block each carry a buf_16 ring with its own enable and output.
+     - The bench ``ring`` runs both rings from their own enables and prints the buf_16 ring's period and input times beside the SHD ring's, in the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1. The block's extraction is not built yet.
 
 Second reading
 --------------

@@ -1,6 +1,6 @@
 import pytest
 
-from timingstrip import cells, netlist, rules
+from timingstrip import cells, rules
 
 
 @pytest.fixture(scope="session")
@@ -14,9 +14,8 @@ def built(tmp_path_factory, table):
     from timingstrip import lef
 
     folder = tmp_path_factory.mktemp("built")
+    cells.draw_all(rules.TABLE, cells.CELLS, folder)
     for name in cells.CELLS:
-        frame = cells.module(name).draw(table, netlist.load(name))
-        frame.write(folder / f"{name}.gds")
         text = lef.cell_abstract(table, folder / f"{name}.gds", name)
         (folder / f"{name}.lef").write_text(text)
     return folder

@@ -867,3 +867,75 @@ def test_hdr_window_holds_the_latch_at_ss(tmp_path):
                   f"{found[(f'left{edge}', i, j)] * 1e9:.3f} ns before the window closed")
     assert all(found[(f"left{e}", i, j)] > 0 for e in (1, 2) for i in (0, 1) for j in (0, 1))
     assert all(found[("end1", i, j)] > 0.95 * vdd and found[("end2", i, j)] < 0.05 * vdd for i in (0, 1) for j in (0, 1))
+
+
+# lineload_x1: an input with no output, whose Liberty gives capacitance and leakage
+
+def lineload_model():
+    return model.from_module("lineload_x1", model.ports(ROOT / "cells" / "lineload_x1.spice", "lineload_x1"), 10.0096)
+
+
+def test_a_load_cell_is_neither_physical_nor_timed():
+    found = lineload_model()
+    assert found.load and not found.physical and not found.outputs
+    fill = Model("fill_2h", ("VGND", "VNB", "VPB", "VPWR"), 2.5024)
+    assert fill.physical and not fill.load
+
+
+def test_a_load_cell_needs_slews_and_settling(monkeypatch):
+    module = importlib.import_module("timingstrip.cells.lineload_x1")
+    monkeypatch.setattr(module, "SLEWS_NS", (0.1,))
+    with pytest.raises(CharacterizeError, match="inputs alone needs SLEWS_NS"):
+        lineload_model()
+
+
+def test_load_cell_charge_and_leakage_processes(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "execute", fake_ngspice(calls))
+    found = lineload_model()
+    results = run.characterize([found], [TT.name, SS.name], tmp_path, tmp_path, workers=2)
+    folders = sorted(Path(f).name for f, _, _ in calls)
+    assert folders == ["charge_A", "charge_A", "leakage", "leakage"]
+    by_job = {Path(f).name: trans for f, trans, _ in calls}
+    assert by_job["charge_A"] == 2 * len(found.slews)
+
+    # 1e-14 C over the swing at every slew
+    cell = library.assemble([found], results, TT)["cells"][0]
+    assert cell["inputs"]["A"]["capacitance"] == pytest.approx(1e-14 / TT.vdd * 1e12)
+    assert cell["outputs"] == {} and len(cell["leakage"]) == 2
+    text = liberty.write(library.assemble([found], results, TT), "test")
+    assert 'pin ("A")' in text and "timing ()" not in text
+
+
+@pytest.mark.parametrize("rise", [[[0.013], [0.014], [0.012]], [[0.014], [0.012], [0.013]]])
+def test_load_capacitance_is_the_largest_charge(rise):
+    figures = run.charge_figures({("q1", i, 0): -r[0] * 1.8e-12 for i, r in enumerate(rise)}
+                                 | {("q2", i, 0): 0.011 * 1.8e-12 for i in range(3)}, (0.05, 0.3, 1.5), 1.8, [[1]] * 3)
+    entry = library.capacitance(figures, (0.05, 0.3, 1.5))
+    assert entry["rise_capacitance"] == pytest.approx(0.014)
+    assert entry["fall_capacitance"] == pytest.approx(0.011)
+
+
+def test_load_charge_of_the_wrong_sign_fails():
+    found = {("q1", 0, 0): 1e-14, ("q2", 0, 0): 1e-14}
+    with pytest.raises(CharacterizeError, match="rise charge .* is not positive"):
+        run.charge_figures(found, (0.05,), 1.8, [[1]])
+
+
+def test_load_results_missing_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "execute", fake_ngspice([]))
+    found = lineload_model()
+    results = run.characterize([found], [TT.name], tmp_path, tmp_path, workers=1)
+    del results[TT.name]["lineload_x1"]["charge_A"]
+    with pytest.raises(CharacterizeError, match="no charge into A"):
+        library.assemble([found], results, TT)
+
+
+def test_datasheet_lists_a_load_cell(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "execute", fake_ngspice([]))
+    found = lineload_model()
+    results = run.characterize([found], [TT.name], tmp_path, tmp_path, workers=1)
+    path = tmp_path / "load.lib"
+    path.write_text(liberty.write(library.assemble([found], results, TT), "test"))
+    text = datasheet.write([liberty.read(path)], {}, "a test run", "test")
+    assert "Loads" in text and "A 5.56" in text and "lineload_x1\n-----------" not in text

@@ -28,7 +28,8 @@ def test_real_table_loads():
     assert table.layer("poly") == (66, 20)
     assert table["poly.7"] == 0.25
     assert table.rules["difftap.8"].context == ("psdm",)
-    assert table.device("pfet_01v8_hvt").long == ((1.0, 1.0), (0.7, 1.0), (0.42, 1.0))
+    assert table.device("nfet_01v8").long == ((0.42, 0.3), (0.42, 1.0), (0.65, 0.7), (0.65, 1.93))
+    assert table.device("pfet_01v8_hvt").long == ((1.0, 1.0), (0.7, 1.0), (0.42, 1.0), (1.0, 0.7), (0.89, 1.93))
     assert all(rule.deck in rules.DECKS and rule.kind in rules.KINDS for rule in table.rules.values())
 
 

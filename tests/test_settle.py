@@ -11,6 +11,7 @@ def test_configuration_matches_every_module():
     assert settle.mismatches() == []
     steps = settle.step_times(settle.CONFIG)
     assert steps["shd_buf_x8"] == 3.0 and steps["hdr_rcv_x2"] == 5.0 and steps["edff_x1"] == 2.5
+    assert steps["lineload_x1"] == 1.0
 
 
 @pytest.mark.parametrize("case", ["differs", "shorter"])

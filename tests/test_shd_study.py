@@ -24,8 +24,8 @@ def test_variant_missing_parameter_fails():
 
 
 def test_total_width_against_its_devices():
-    # two nfets of 0.65 um and two pfets of 1 um
-    assert shd_study.total_width(netlist.load("decap_2h")) == pytest.approx(3.3)
+    # two nfets of 0.65 um and two pfets of 0.89 um
+    assert shd_study.total_width(netlist.load("decap_2h")) == pytest.approx(3.08)
 
 
 def test_chain_last_stage():

@@ -2,17 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from timingstrip import cells, lef, netlist, rules
+from timingstrip import cells, lef, rules
 
 
 def gds(args):
-    table = rules.load(args.table)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells or cells.CELLS:
-        frame = cells.module(name).draw(table, netlist.load(name))
-        frame.write(out / f"{name}.gds")
-        print(f"{name}: {out / (name + '.gds')}")
+    names = args.cells or cells.CELLS
+    for name, path in zip(names, cells.draw_all(args.table, names, out)):
+        print(f"{name}: {path}")
 
 
 def abstracts(args):
@@ -77,6 +75,14 @@ def datasheet(args):
     print(f"datasheet: {args.out}")
 
 
+def linetables(args):
+    from timingstrip.characterize import linebench
+
+    text = linebench.tables(args.spec, args.made_by, "python -m timingstrip linetables")
+    Path(args.out).write_text(text)
+    print(f"linetables: {args.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="timingstrip")
     parser.add_argument("--table", default=rules.TABLE)
@@ -115,6 +121,12 @@ def main(argv=None):
     step.add_argument("--out", default="doc/hdr_thresholds.toml")
     step.add_argument("spec", help="the spec folder of that run")
     step.set_defaults(run=thresholds)
+
+    step = steps.add_parser("linetables", help="write the lineload, chain and ring figures of a signoff run")
+    step.add_argument("--run", dest="made_by", required=True, help="the signoff run whose bench logs are read")
+    step.add_argument("--out", default="doc/generated/lineload_x1_figures.rst")
+    step.add_argument("spec", help="the spec folder of that run")
+    step.set_defaults(run=linetables)
     args = parser.parse_args(argv)
     args.run(args)
 

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from timingstrip import template
 from timingstrip.devices import poly_contact
-from timingstrip.draw import nm
+from timingstrip.draw import contacts, nm
 from timingstrip.route import Router
 
 
@@ -384,3 +384,37 @@ def necks(boxes, width, space, small=0.42):
             if neck < width - 1e-9:
                 found.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
     return found
+
+
+def gate_capacitors(rules, netlist, name):
+    """(nfet width, pfet width, length) of a cell of gate capacitors: two nfets of one size and two
+    pfets of one size, one of each in each half, all at one length and each in the device table."""
+    found = {}
+    for kind in ("nfet", "pfet"):
+        devices = netlist.devices(kind)
+        sizes = {(m.w, m.l) for m in devices}
+        if len(devices) != 2 or len(sizes) != 1:
+            raise ValueError(f"{name} needs two {kind}s of one size, one in each half")
+        found[kind] = sizes.pop()
+    if abs(found["nfet"][1] - found["pfet"][1]) > 1e-9:
+        raise ValueError(f"{name} draws every gate at one length")
+    for m in netlist.mos:
+        if not rules.device(m.device).allows(m.w, m.l):
+            raise ValueError(f"{m.name}: {m.device} {m.w} x {m.l} is not in the device table")
+    return found["nfet"][0], found["pfet"][0], found["nfet"][1]
+
+
+def rail_straps(cell, rules, columns, nfet, pfet):
+    """Source and drain contacts of gate capacitors in each column, on the nfet's and pfet's
+    (low, high) diffusion, each column strapped in li1 to the near rail."""
+    size = rules["licon.1"]
+    li_over = rules["li.5"]
+    for x in columns:
+        for (low, high), rail in ((nfet, 0.0), (pfet, cell.height / 2)):
+            rows = contacts(low + rules["licon.5c"], high - rules["licon.5c"], size, rules["licon.2"], rules.grid)
+            for y in rows:
+                cell.halves("licon", x, y, x + size, y + size)
+            if rail == 0.0:
+                cell.halves("li1", x, 0, x + size, rows[-1] + size + li_over)
+            else:
+                cell.halves("li1", x, rows[0] - li_over, x + size, rail)

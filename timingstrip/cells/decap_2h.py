@@ -1,56 +1,54 @@
 from timingstrip import template
-from timingstrip.draw import contacts, snap
+from timingstrip.halves import gate_capacitors, rail_straps, row_start
 
 SITES = 6
 LEF_CLASS = "CORE SPACER"
 
 
-def _one(netlist, kind):
-    devices = netlist.devices(kind)
-    sizes = {(m.w, m.l) for m in devices}
-    if len(devices) != 2 or len(sizes) != 1:
-        raise ValueError(f"decap_2h needs two {kind}s of one size, one in each half")
-    return sizes.pop()
-
-
 def draw(rules, netlist):
     cell = template.frame(rules, "decap_2h", SITES)
     width, height = cell.width, cell.height
-    n_width, n_length = _one(netlist, "nfet")
-    p_width, p_length = _one(netlist, "pfet")
-    if abs(n_length - p_length) > 1e-9:
-        raise ValueError("decap_2h draws both gates at one length")
-    for m in netlist.mos:
-        if not rules.device(m.device).allows(m.w, m.l):
-            raise ValueError(f"{m.name}: {m.device} {m.w} x {m.l} is not in the device table")
+    n_width, p_width, length = gate_capacitors(rules, netlist, "decap_2h")
 
     size = rules["licon.1"]
     slack = rules.t("slack")
     pad_x = rules["licon.8a"]
     pad_y = rules["licon.8"]
-    end = max(rules["licon.11"] + size + rules["licon.5c"], rules["poly.7"])
+    li_over = rules["li.5"]
+    cap = rules["poly.8"]
 
-    # columns, left to right: pfet gate contact, diffusion, nfet gate contact
-    pad_left = rules.t("poly_edge")
-    contact_left = pad_left + pad_x
-    diff_left = contact_left + size + rules["licon.14"]
+    # columns: one diffusion across the cell, contacts at both ends
+    diff_left = row_start(rules)
+    diff_right = width - diff_left
+    end = max(rules["licon.5a"] + size + rules["licon.11"] + slack, rules["poly.7"])
     gate_left = diff_left + end
-    gate_right = gate_left + n_length
-    diff_right = gate_right + end
-    contact_right = diff_right + rules["licon.14"]
-    pad_right = contact_right + size + pad_x
-    if pad_right + rules.t("poly_edge") > width + 1e-9:
-        raise ValueError("decap_2h devices do not fit in its sites")
+    gate_right = gate_left + length
+    if gate_right + end > diff_right + 1e-9:
+        raise ValueError("decap_2h gates do not fit in its sites")
+    columns = [diff_left + rules["licon.5a"] + slack / 2, gate_right + rules["licon.11"] + slack / 2]
+    # the pfet gate contact sits over the left column, the nfet one over the right
+    p_contact_x = max(columns[0], rules.t("poly_edge") + pad_x)
+    n_contact_x = min(columns[1], width - rules.t("poly_edge") - pad_x - size)
 
-    # rows of the lower half: nfet under the shared nsdm edge, pfet against the mirrored one
+    # rows of the lower half: nfet under the shared nsdm edge
     n_high = rules.t("nsdm_top") - rules["nsd.5a"]
     n_low = n_high - n_width
     if n_low < rules.t("nfet_bottom") - 1e-9:
         raise ValueError("decap_2h nfet does not fit in its space")
+
+    # gate contacts between the rows, the nfet one lower than the pfet one
+    n_contact = n_high + rules["licon.14"]
+    p_contact = n_high + cap + rules["poly.2"] + pad_y
+
+    # pfet against the mirrored one, clear of both gate contacts
     p_high = height / 2 - rules["difftap.3"] / 2 - 0.005
     p_low = p_high - p_width
-    if p_low < rules.t("well_bottom") + rules["difftap.8"] - 1e-9:
-        raise ValueError("decap_2h pfet does not fit in the n-well band")
+    p_floor = max(p_contact + size + rules["licon.14"],
+                  p_contact + size + rules["licon.9"] + rules["psd.5a"],
+                  n_contact + size + pad_y + rules["poly.2"] + cap,
+                  rules.t("well_bottom") + rules["difftap.8"])
+    if p_low < p_floor - 1e-9:
+        raise ValueError(f"decap_2h pfet starts at {p_low:.3f}, below {p_floor:.3f}")
 
     # diffusion and implants
     cell.halves("diff", diff_left, n_low, diff_right, n_high)
@@ -60,47 +58,29 @@ def draw(rules, netlist):
     cell.rect("psdm", 0, psdm_low, width, height - psdm_low)
     cell.rect("hvtp", 0, rules.t("hvtp_bottom"), width, height - rules.t("hvtp_bottom"))
 
-    # nfet gates, each with a neck to its contact on the right
-    n_cap = n_high + rules["poly.8"]
-    cell.halves("poly", gate_left, n_low - rules["poly.8"], gate_right, n_cap)
-    p_cap = p_low - rules["poly.8"]
-    neck_low = n_high + rules["poly.4"]
-    neck_high = p_cap - rules["poly.2"]
-    cell.halves("poly", gate_right - rules["poly.1a"], neck_low, contact_right, neck_high)
-    n_contact = snap((neck_low + neck_high - size) / 2, rules.grid)
-    cell.halves("poly", contact_right - pad_x, n_contact - pad_y, pad_right, n_contact + size + pad_y)
-    cell.halves("licon", contact_right, n_contact, contact_right + size, n_contact + size)
+    # nfet gates, each with a neck up to its contact on the right
+    cell.halves("poly", gate_left, n_low - cap, gate_right, n_high + cap)
+    pad_top = n_contact + size + pad_y
+    cell.halves("poly", gate_right - rules["poly.1a"], n_high + rules["poly.4"], n_contact_x + size + pad_x, pad_top)
+    cell.halves("poly", n_contact_x - pad_x, n_contact - pad_y, n_contact_x + size + pad_x, pad_top)
+    cell.halves("licon", n_contact_x, n_contact, n_contact_x + size, n_contact + size)
 
-    # one pfet gate through both halves, with a neck to a contact on the left in each half
-    cell.rect("poly", gate_left, p_cap, gate_right, height - p_cap)
-    neck_low = n_cap + rules["poly.2"]
-    neck_high = p_low - rules["poly.4"]
-    cell.halves("poly", pad_left, neck_low, gate_left + rules["poly.1a"], neck_high)
-    # this contact keeps clear of the psdm above it
-    p_contact = psdm_low - rules["licon.9"] - size
-    cell.halves("poly", pad_left, p_contact - pad_y, pad_left + 2 * pad_x + size, p_contact + size + pad_y)
-    cell.halves("licon", contact_left, p_contact, contact_left + size, p_contact + size)
+    # one pfet gate through both halves, with a neck down to a contact on the left in each half
+    cell.rect("poly", gate_left, p_low - cap, gate_right, height - p_low + cap)
+    neck_low = p_contact - pad_y
+    cell.halves("poly", p_contact_x - pad_x, neck_low, gate_left + rules["poly.1a"], p_low - rules["poly.4"])
+    cell.halves("poly", p_contact_x - pad_x, neck_low, p_contact_x + size + pad_x, p_contact + size + pad_y)
+    cell.halves("licon", p_contact_x, p_contact, p_contact_x + size, p_contact + size)
 
-    # poly contacts sit in one npc band across the cell, as the kit's cells draw it
+    # both poly contacts of a half in one npc band
     grow = rules["licon.15"]
-    low = min(n_contact, p_contact) - grow
-    high = max(n_contact, p_contact) + size + grow
-    cell.halves("npc", 0, low, width, high)
+    cell.halves("npc", 0, n_contact - grow, width, p_contact + size + grow)
 
-    # source and drain contacts
-    li_over = rules["li.5"]
-    columns = [diff_left + rules["licon.5a"] + slack / 2, gate_right + rules["licon.11"] + slack / 2]
-    for x in columns:
-        for low, high, rail in ((n_low, n_high, 0.0), (p_low, p_high, height / 2)):
-            rows = contacts(low + rules["licon.5c"], high - rules["licon.5c"], size, rules["licon.2"], rules.grid)
-            for y in rows:
-                cell.halves("licon", x, y, x + size, y + size)
-            if rail == 0.0:
-                cell.halves("li1", x, 0, x + size, rows[-1] + size + li_over)
-            else:
-                cell.halves("li1", x, rows[0] - li_over, x + size, rail)
+    # source and drain contacts, strapped to the near rail
+    rail_straps(cell, rules, columns, (n_low, n_high), (p_low, p_high))
 
-    # gate contacts to the far rails: nfet gates up to VPWR, pfet gate down to VGND
-    cell.halves("li1", contact_right, n_contact - li_over, contact_right + size, height / 2)
-    cell.halves("li1", contact_left, 0, contact_left + size, p_contact + size + li_over)
+    # gate contacts to the far rails: the pfet gate down to VGND, the nfet gate up to VPWR
+    cell.halves("li1", p_contact_x, 0, p_contact_x + size, p_contact + size + li_over)
+    # this li1 overhangs its contact at the sides, because below it would come within li.3 of the VGND strap
+    cell.halves("li1", n_contact_x - li_over, n_contact, n_contact_x + size + li_over, height / 2)
     return cell

@@ -241,10 +241,12 @@ def write(libraries, loads, run, generator, receiver=None):
              "the leakage and, on a rising output, less C VDD^2 into the load.", ""]
     names = [c["name"] for c in groups(libraries[0], "cell")]
     physical = [n for n in names if not groups(groups(libraries[0], "cell", n)[0], "pin")]
+    loads_only = [n for n in names if n not in physical and not any(
+        p["attributes"].get("direction") == "output" for p in groups(groups(libraries[0], "cell", n)[0], "pin"))]
     if receiver and RECEIVER not in names:
         raise CharacterizeError(f"threshold figures are given for {RECEIVER}, which is not in the Liberty files")
     for name in names:
-        if name in physical:
+        if name in physical or name in loads_only:
             continue
         lines += [name, "-" * len(name), ""]
         if loads.get(name) is None:
@@ -267,6 +269,18 @@ def write(libraries, loads, run, generator, receiver=None):
                       "written. The reference's widths and ratios are those printed in its section III, for a "
                       "1.2 um process.", ""]
             lines += width_table(widths)
+    if loads_only:
+        lines += ["Loads", "-----", ""]
+        header = ["cell", "area (um2)"] + [f"{_corner(lib)} capacitance (fF)" for lib in libraries]
+        rows = []
+        for name in loads_only:
+            row = [name, f"{float(groups(libraries[0], 'cell', name)[0]['attributes']['area']):.2f}"]
+            for library in libraries:
+                pins = groups(groups(library, "cell", name)[0], "pin")
+                row.append(", ".join(f"{p['name']} {float(p['attributes']['capacitance']) * 1000:.2f}"
+                                     for p in pins))
+            rows.append(row)
+        lines += _list_table("cells with inputs and no outputs", header, rows)
     if physical:
         lines += ["Row cells", "---------", ""]
         rows = [[n, f"{float(groups(libraries[0], 'cell', n)[0]['attributes']['area']):.2f}"] for n in physical]

@@ -54,6 +54,14 @@ def delay(name, net_in, in_edge, net_out, out_edge, half):
     return f"meas tran {name} trig v({net_in}) val={half:g} {in_edge}=1 targ v({net_out}) val={half:g} {out_edge}=1"
 
 
+def _ramped(model, title, net, vdd, params=(), loads=()):
+    """Head of a deck whose input ramps from level to the other rail after t1, up to .control."""
+    return [f"char {model.name} {title}", ".param tr=0.1n", *params, ".param level=0", f".param t1={START_NS}n",
+            f"va {net} 0 pwl(0 {{level*vdd}} {{t1}} {{level*vdd}} {{t1+tr}} {{(1-level)*vdd}})",
+            f"xdut {nodes(model)} {model.name}", *loads, "vpwr vpwr 0 {vdd}", OPTIONS.format(abstol=vdd * 1e-9),
+            ".control"]
+
+
 def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
     """One process for an arc: at every (slew, load) point, an input rise and an input fall.
 
@@ -66,19 +74,7 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     out_first = "rise" if sense == "positive_unate" else "fall"
     out_second = "fall" if out_first == "rise" else "rise"
-    lines = [
-        f"char {model.name} {pin} to {output}",
-        ".param tr=0.1n",
-        ".param cload=0.01p",
-        ".param level=0",
-        f".param t1={START_NS}n",
-        f"va {net_in} 0 pwl(0 {{level*vdd}} {{t1}} {{level*vdd}} {{t1+tr}} {{(1-level)*vdd}})",
-        f"xdut {nodes(model)} {model.name}",
-        f"cl {net_out} 0 {{cload}}",
-        "vpwr vpwr 0 {vdd}",
-        OPTIONS.format(abstol=vdd * 1e-9),
-        ".control",
-    ]
+    lines = _ramped(model, f"{pin} to {output}", net_in, vdd, [".param cload=0.01p"], [f"cl {net_out} 0 {{cload}}"])
     windows = []
     for i, slew in enumerate(slews_ns):
         windows.append([])
@@ -103,6 +99,25 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
                 ]
                 for name in "dsequy":
                     lines.append(f"echo ts: {name}{edge} {i} {j} $&{name}{k}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
+def charge(model, pin, slews_ns, vdd, step_ps=STEP_PS):
+    """One process for the charge into an input with no arc: a rise and a fall at every slew,
+    each from the DC state before it and over a window that lets the cell settle."""
+    net = pin.lower()
+    lines = _ramped(model, f"{pin} charge", net, vdd)
+    windows = []
+    for i, slew in enumerate(slews_ns):
+        window = round(ramp_ns(slew) + model.settle_ns, 3)
+        windows.append([window])
+        stop = START_NS + window
+        lines += ["", f"* slew {slew} ns", f"alterparam tr = {ramp_ns(slew):.6g}n"]
+        for edge, level in ((1, 0), (2, 1)):
+            lines += [f"alterparam level = {level}", "reset", f"tran {step_ps:g}p {stop:.6g}n",
+                      f"meas tran q{edge}_{i} integ i(va) from={START_NS}n to={stop:.6g}n",
+                      f"echo ts: q{edge} {i} 0 $&q{edge}_{i}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 

@@ -29,6 +29,15 @@ def _leakage(model, found):
     return {vector: value for vector, value in zip(vectors, values)}
 
 
+def capacitance(figures, slews):
+    """An input's capacitance entries: the largest charge over the table's points, which a driver
+    must deliver."""
+    rise = largest(figures["input_rise_pf"])
+    fall = largest(figures["input_fall_pf"])
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
+            "max_transition": max(slews)}
+
+
 def arc(model, pin, output, figures, leakage):
     arc_sense = sense(model.functions[output], pin, model.inputs)
     arc = {"related": pin, "sense": arc_sense, "slews": list(model.slews), "loads": list(model.loads)}
@@ -67,14 +76,16 @@ def assemble(models, results, corner):
         cell["leakage"] = [(when(model.inputs, v), value) for v, value in leakage.items()]
 
         for pin in model.inputs:
+            if model.load:
+                figures = found.get(f"charge_{pin}")
+                if figures is None:
+                    raise CharacterizeError(f"{model.name}: no charge into {pin} at {corner.name}")
+                cell["inputs"][pin] = capacitance(figures, model.slews)
+                continue
             figures = found.get(f"arc_{pin}_{model.outputs[0]}")
             if figures is None:
                 raise CharacterizeError(f"{model.name}: no arc from {pin} at {corner.name}")
-            # the largest charge over the table's points, which a driver must deliver
-            rise = largest(figures["input_rise_pf"])
-            fall = largest(figures["input_fall_pf"])
-            entry = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
-                     "max_transition": max(model.slews)}
+            entry = capacitance(figures, model.slews)
             if pin in model.pulse:
                 entry["pulse"] = {}
                 for edge in ("high", "low"):

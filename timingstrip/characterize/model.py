@@ -43,7 +43,12 @@ class Model:
 
     @property
     def physical(self):
-        return not self.functions
+        return not self.functions and not self.inputs
+
+    @property
+    def load(self):
+        """A cell with inputs and no outputs, whose Liberty gives capacitance and leakage only."""
+        return not self.functions and bool(self.inputs)
 
     @property
     def sequential(self):
@@ -171,6 +176,8 @@ def from_module(name, found_ports, cell_area, module=None):
                   dict(getattr(module, "STATES", {})), dict(getattr(module, "STATE_NODES", {})))
     if functions and (len(model.slews) < 2 or len(model.loads) < 2 or model.settle_ns <= 0):
         raise CharacterizeError(f"{name}: a cell with outputs needs SLEWS_NS, LOADS_PF and SETTLE_NS")
+    if model.load and (len(model.slews) < 2 or model.settle_ns <= 0):
+        raise CharacterizeError(f"{name}: a cell with inputs alone needs SLEWS_NS and SETTLE_NS")
     if model.pulse and not model.pulse_slews:
         raise CharacterizeError(f"{name}: a pulse width needs PULSE_SLEWS_NS")
     for state, (kind, clock, data) in model.states.items():

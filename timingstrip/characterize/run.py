@@ -19,7 +19,7 @@ PULSE_TRIES = 8
 PULSE_LONGEST_NS = 2.5
 PULSE_SHORTEST_NS = 0.05
 # the longest processes start first
-ORDER = {"pulse": 0, "setup": 0, "hold": 0, "width": 0, "arc": 1, "leakage": 2}
+ORDER = {"pulse": 0, "setup": 0, "hold": 0, "width": 0, "arc": 1, "charge": 1, "leakage": 2}
 
 
 @dataclass(frozen=True)
@@ -151,6 +151,8 @@ def jobs(models, corners):
                                          Job(name, kind, at, pin, output, edge))
                 continue
             found.append(Job(model.name, "leakage", corner))
+            if model.load:
+                found += [Job(model.name, "charge", corner, pin) for pin in model.inputs]
             for output in model.outputs:
                 for pin in model.inputs:
                     found.append(Job(model.name, "arc", corner, pin, output))
@@ -173,6 +175,10 @@ def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
         deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd, step_ps)
         found = read(spice.execute(deck, corner, folder, [netlist]), grid(decks.ARC_RESULTS, len(slews), len(loads)))
         return arc_figures(found, arc_sense, slews, loads, vdd, windows)
+    if job.kind == "charge":
+        deck, windows = decks.charge(model, job.pin, slews, vdd, step_ps)
+        found = read(spice.execute(deck, corner, folder, [netlist]), grid(("q1", "q2"), len(slews), 1))
+        return charge_figures(found, slews, vdd, windows)
     if job.kind == "leakage":
         deck = decks.leakage(model, vdd)
         states = 2 ** len(model.inputs)
@@ -195,6 +201,18 @@ def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
         return {"slews_ns": list(pulse_slews), "full_ns": full, "null_ns": null,
                 "width_ns": [stated_width(f, n) for f, n in zip(full, null)]}
     raise CharacterizeError(f"unknown job kind {job.kind}")
+
+
+def charge_figures(found, slews, vdd, windows):
+    """Charge into an input over its swing, per edge and slew, in pF."""
+    figures = {"input_rise_pf": [[-found[("q1", i, 0)] / vdd * 1e12] for i in range(len(slews))],
+               "input_fall_pf": [[found[("q2", i, 0)] / vdd * 1e12] for i in range(len(slews))],
+               "window_ns": windows}
+    for edge in ("input_rise_pf", "input_fall_pf"):
+        for (value,), slew in zip(figures[edge], slews):
+            if value <= 0:
+                raise CharacterizeError(f"{edge[6:10]} charge {value:.4g} pF at slew {slew} ns is not positive")
+    return figures
 
 
 def arc_figures(found, arc_sense, slews, loads, vdd, windows):

@@ -1,6 +1,6 @@
 # timingstrip
 
-timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library is planned to hold a split-path high-drive buffer, a hysteresis receiver, an error-detecting flip-flop and a line load. Built so far are the row cells `tap_2h`, `fill_2h` and `decap_2h`, the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`), the hysteresis receiver `hdr_rcv_x2` (`doc/hdr_rcv_x2.rst`) and the error-detecting flip-flop `edff_x1` (`doc/edff_x1.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all six (`doc/datasheet.rst`). What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
+timingstrip generates a small library of double-height SKY130 standard cells for measuring heavy-load drivers and receivers from -40 to 125 C. Each cell is drawn by a Python generator with `klayout.db` on the kit's `unithddbl` site (0.46 x 5.44 um), with VGND on both outer met1 rails and VPWR on the middle one. Every dimension comes from the rule table `timingstrip/rules/sky130.toml`, and every cell's devices come from its schematic in `cells/`, written apart from the layout. The library holds the row cells `tap_2h`, `fill_2h` and `decap_2h`, the split-path buffer `shd_buf_x8` (`doc/shd_buf_x8.rst`), the hysteresis receiver `hdr_rcv_x2` (`doc/hdr_rcv_x2.rst`), the error-detecting flip-flop `edff_x1` (`doc/edff_x1.rst`) and the line load `lineload_x1` (`doc/lineload_x1.rst`), with Liberty views at `tt_027C_1v80` and `ss_125C_1v60` and Verilog models for all seven (`doc/datasheet.rst`). The benches `chain` and `ring` compare four-stage chains and five-stage rings of shd_buf_x8, line and hdr_rcv_x2 with the same of the kit's buf_16 on lines matched in capacitance. The routed test block is not built yet. What is not built yet, and every row that misses its limit, is listed in `signoff/pending`; `.ci/run` prints that list.
 
 ## Set-up and use
 
@@ -9,11 +9,11 @@ On a fresh machine, from the project root:
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts, characterises every cell into `build/lib/` and `build/verilog/`, and runs `signoff run signoff/timingstrip.toml` |
-| `make test` | the same set-up, then the pytest suites, then the whole chain of `make`, then the tests marked `after_signoff`, which read what that `signoff run` left (the slow-shadow fault's run) |
+| `make test` | the same set-up, then the pytest suites, then the whole chain of `make`, then the tests marked `after_signoff`, which read what that `signoff run` left (the slow-shadow fault's run and the tt runs of `chain` and `ring`) |
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
-`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused.
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused. `python -m timingstrip linetables --run "..." build/signoff/timingstrip/spec` writes the figures of the benches `lineload`, `chain` and `ring` at every corner and temperature of a sign-off run to `doc/generated/lineload_x1_figures.rst`, naming that run, and `python -m timingstrip.characterize.chaincheck` compares the ring periods and the SHD chain's delay of that run's tt bench at 27 C with the chain and the Liberty.
 
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
 
@@ -24,6 +24,8 @@ On a fresh machine, from the project root:
 The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them") and leaves it to the project. The bench `shd_mpw` judges it: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
+
+A cell with an input and no output (`lineload_x1`) has one process per corner for the charge into each input, a rise and a fall from the DC state at each of the module's `SLEWS_NS` with `SETTLE_NS` to settle, and one for its leakage. Its Liberty gives the largest charge over VDD as the pin's capacitance, the area, the leakage and the power pins, with no timing.
 
 A cell that goes on settling after its output edge states that time once, as `SETTLE_NS` in its module: 3 ns for the nulling of `shd_buf_x8`, 5 ns for the arming latch of `hdr_rcv_x2` and 2.5 ns for ERR of `edff_x1` at its largest load. The characteriser adds it to every edge's window, and `signoff/timingstrip.toml` gives the same value to `signoff` as the cell's `step_ns`, the least time of each vector in its logic and arc runs, so that its energy runs also see the settled edge. `tests/test_settle.py` fails when the two differ or a cell with `SETTLE_NS` has no `step_ns`.
 
@@ -44,6 +46,8 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | internal energy and leakage of `shd_buf_x8` | within a factor of 1.35 | `tests/test_characterize.py`, on the schematic at tt: within 2 % of a run with 20 ns per edge and within 1 % of a `.dc` sweep |
 | which table entry each Verilog `specify` delay is | only that it lies within the table's range | `tests/test_characterize.py` (Verilog writer) |
 | capacitance and leakage of `decap_2h` | no Liberty arc | bench `decap`, rows `decap_cap` and `decap_leak` |
+| capacitance and leakage of `lineload_x1` | the cell has no logic or arcs; its `[[cell]]` names the bench that stands in | bench `lineload`, rows `lineload_*` at -40, 27 and 125 C; `tests/test_lineload.py` compares the small-signal capacitance on the schematic with the pfets' gate area |
+| chain delays, line capacitances, stage energies, ring periods, input high and low times and the nulling margin in a ring | no Liberty figure | benches `chain` and `ring`, rows `chain_*` and `ring_*` at -40, 27 and 125 C; the ratios to the buf_16 chain and ring are stretch rows; `python -m timingstrip.characterize.chaincheck`, run by `tests/test_linebench.py` after `signoff run`, compares the ring periods with the chain's stage delays and the SHD chain with its Liberty delays |
 | VGND on both outer rails and VPWR on the middle one | a double-height cell with both rails swapped in GDS and LEF passes | `tests/test_rails.py` |
 | the receiver's thresholds and the SHD's delay to them | no Liberty figure | bench `hdr_dc` (rows `hdr_*`); the `system` bench prints the SHD's delay to each corner's VM+ and VM- from `doc/hdr_thresholds.toml`, with no row |
 | setup, hold and min_pulse_width of `edff_x1` | the cell works at each and is disturbed 30 % (at least 30 ps) short of it, at one grid point | the characteriser's bisection, whose criteria are in the paragraph above; `tests/test_sequential.py` checks the search's bracketing and the largest start in both orders |
@@ -85,6 +89,8 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | `tests/test_rails.py` | VGND on both outer met1 rails and VPWR on the middle one, in every built GDS and every LEF |
 | `tests/test_own_deck.py` | the project's deck finds nothing in any built cell and flags a cell with its nsdm pulled in |
 | `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
+| `tests/test_lineload.py` | the `lineload` bench on the schematic at tt: the capacitance at 10 % of VDD against the pfets' gate area (a cell with one pfet left out must fall outside), the charge on the SHD's edges against the slow charge, and a bench without the cell, which must fail |
+| `tests/test_linebench.py` | the post script of `chain` and `ring` on hand-made waveforms: stage, whole and per-cell delays, the spread of five launches, line charges and stage energies, the least and greatest line and the largest mismatch in both orders, ring periods, input high and low times and the nulling margin with the late stage first and last, a final gate that returns after the next edge (negative margin) or never, a ring that stops, four launches instead of five, garbled, short or absent waveform files and Liberty files without the pulse width, which must fail; `chaincheck`'s table lookup, its comparisons on `tests/cases/chaincheck/` (a doubled ring period and swapped chain edges must fail) and, marked `after_signoff`, on the tt run that `signoff run` has just left |
 | `tests/test_spice.py` | the ngspice runner and its reading of results |
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
