@@ -64,7 +64,7 @@ A line needs about 0.22 pF of cells beside the receiver's pin, and the lines of 
 
 The cell holds 1.38 fF per um2 at tt, against 3.44 for the kit's decap_12 and 3.31 for decap_2h. decap_2h is a rail decoupling cell, whose capacitance per area counts and whose size does not, so it runs its channels across the whole cell (0.65 x 1.93 um and 0.89 x 1.93 um). lineload_x1 trades that density for the fine step that the lines need.
 
-A long channel's own resistance delays the charge of its inversion layer. The kit's BSIM4 model cards set trnqsmod and acnqsmod to 0, so ngspice treats every channel as quasi-static and cannot show that delay. The bench therefore shows the charge at the SHD's edge equal to the slow charge at every corner. By hand, the channel's time constant with both ends contacted is about L^2 / (pi^2 mu (VGS - VT)). For the pfet at ss and 125 C, with a mobility of 80 cm2/Vs and 0.5 V of overdrive, this gives 12 ps at 0.7 um and 570 ps at decap_12's 4.73 um, against the SHD's output slew of about 0.3 ns. At 0.7 um the charge follows the edge. At 4.73 um it would not, and the bench could not show it.
+A long channel's own resistance delays the charge of its inversion layer. The kit's BSIM4 model cards set trnqsmod and acnqsmod to 0, so ngspice treats every channel as quasi-static and cannot show that delay. The bench therefore shows the charge at the SHD's edge equal to the slow charge at every corner. The time constant of a channel contacted at both ends is about L^2 / (pi^2 mu (VGS - VT)). For the pfet at ss and 125 C, with a mobility of 80 cm2/Vs and 0.5 V of overdrive, this gives 12 ps at 0.7 um and 570 ps at decap_12's 4.73 um, against the SHD's output slew of about 0.3 ns. At 0.7 um the charge follows the edge. At 4.73 um it would not, and the bench could not show it.
 
 The long-channel sizes are in the rule table's device list: nfet_01v8 0.65 x 0.7 and 0.65 x 1.93 um, and pfet_01v8_hvt 1.0 x 0.7 and 0.89 x 1.93 um. ``tests/test_devices.py`` runs each at tt, ss and ff with the model checks on.
 

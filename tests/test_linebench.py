@@ -220,7 +220,7 @@ def test_pulse_widths_missing_fail():
     library = reader.parse(LIBERTY.read_text())
     with pytest.raises(CharacterizeError, match="0 min_pulse_width groups"):
         linebench.pulse_widths(library, pin="Y")
-    with pytest.raises(CharacterizeError, match="0 min_pulse_width groups"):
+    with pytest.raises(CharacterizeError, match="0 cells named nocell"):
         linebench.pulse_widths(library, cell="nocell")
 
 

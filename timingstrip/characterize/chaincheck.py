@@ -6,11 +6,10 @@ from pathlib import Path
 from timingstrip import spice
 from timingstrip.characterize import CharacterizeError
 from timingstrip.characterize import liberty as reader
+from timingstrip.characterize.linebench import RING_STAGES, STAGES
 
 KIT_LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_16"
-STAGES = 4
-RING_STAGES = 5
 RUN = "build/signoff/timingstrip/spec"
 WHERE = "tt_027C_1v80_temp_27"
 OWN_LIBERTY = "build/lib/timingstrip__tt_027C_1v80.lib"
@@ -42,13 +41,7 @@ def lookup(index, values, slew, load):
 
 def timing(library, cell, output):
     """The one timing group of a single-input cell's output."""
-    cells = reader.groups(library, "cell", cell)
-    if len(cells) != 1:
-        raise CharacterizeError(f"the Liberty has {len(cells)} cells named {cell}")
-    found = [t for p in reader.groups(cells[0], "pin", output) for t in reader.groups(p, "timing")]
-    if len(found) != 1:
-        raise CharacterizeError(f"{cell}/{output} has {len(found)} timing groups, not one")
-    return found[0]
+    return reader.pin_timing(library, cell, output)
 
 
 def capacitance(library, cell, pin):

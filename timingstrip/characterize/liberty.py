@@ -305,6 +305,18 @@ def groups(group, kind, name=None):
     return [g for g in group["groups"] if g["type"] == kind and (name is None or g["name"] == name)]
 
 
+def pin_timing(library, cell, pin, timing_type=None):
+    """The one timing group of a cell's pin, of the given timing_type where one is named."""
+    cells = groups(library, "cell", cell)
+    if len(cells) != 1:
+        raise CharacterizeError(f"the Liberty has {len(cells)} cells named {cell}")
+    found = [t for p in groups(cells[0], "pin", pin) for t in groups(p, "timing")
+             if timing_type is None or t["attributes"].get("timing_type") == timing_type]
+    if len(found) != 1:
+        raise CharacterizeError(f"{cell} pin {pin} has {len(found)} {timing_type or 'timing'} groups, not one")
+    return found[0]
+
+
 def table(group, kind):
     """The one table of a kind in a group, as (index axes, rows of values)."""
     found = groups(group, kind)

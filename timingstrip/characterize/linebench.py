@@ -170,15 +170,10 @@ def nulling_margin(time, a, gate_high, gate_low, vdd, after):
 
 def pulse_widths(library, cell="shd_buf_x8", pin="A"):
     """The largest high and low min_pulse_width in ns of a pin over its tables' slews."""
-    cells = reader.groups(library, "cell", cell)
-    pins = [p for c in cells for p in reader.groups(c, "pin", pin)]
-    timing = [t for p in pins for t in reader.groups(p, "timing")
-              if t["attributes"].get("timing_type") == "min_pulse_width"]
-    if len(timing) != 1:
-        raise CharacterizeError(f"{cell}/{pin} has {len(timing)} min_pulse_width groups, not one")
+    timing = reader.pin_timing(library, cell, pin, "min_pulse_width")
     widths = []
     for kind in ("rise_constraint", "fall_constraint"):
-        _, rows = reader.table(timing[0], kind)
+        _, rows = reader.table(timing, kind)
         widths.append(max(max(row) for row in rows))
     return tuple(widths)
 

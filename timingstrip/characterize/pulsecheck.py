@@ -7,18 +7,10 @@ SHORT = 0.7
 
 def widths(lib_text, cell, pin):
     """(slew, high width, low width) at the smallest slew of the pin's min_pulse_width tables."""
-    parsed = liberty.parse(lib_text)
-    found = liberty.groups(parsed, "cell", cell)
-    if len(found) != 1:
-        raise CharacterizeError(f"the Liberty has {len(found)} cells named {cell}")
-    pins = liberty.groups(found[0], "pin", pin)
-    timing = [t for t in liberty.groups(pins[0], "timing") if t["attributes"].get("timing_type") == "min_pulse_width"] \
-        if pins else []
-    if len(timing) != 1:
-        raise CharacterizeError(f"{cell} pin {pin} has {len(timing)} min_pulse_width groups")
+    timing = liberty.pin_timing(liberty.parse(lib_text), cell, pin, "min_pulse_width")
     values = {}
     for kind in ("rise_constraint", "fall_constraint"):
-        (index,), rows = liberty.table(timing[0], kind)
+        (index,), rows = liberty.table(timing, kind)
         values[kind] = (index[0], rows[0][0])
     if values["rise_constraint"][0] != values["fall_constraint"][0]:
         raise CharacterizeError(f"{cell} pin {pin}: the high and low tables start at different slews")

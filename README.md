@@ -90,7 +90,7 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | `tests/test_own_deck.py` | the project's deck finds nothing in any built cell and flags a cell with its nsdm pulled in |
 | `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
 | `tests/test_lineload.py` | the `lineload` bench on the schematic at tt: the capacitance at 10 % of VDD against the pfets' gate area (a cell with one pfet left out must fall outside), the charge on the SHD's edges against the slow charge, and a bench without the cell, which must fail |
-| `tests/test_linebench.py` | the post script of `chain` and `ring` on hand-made waveforms: stage, whole and per-cell delays, the spread of five launches, line charges and stage energies, the least and greatest line and the largest mismatch in both orders, ring periods, input high and low times and the nulling margin with the late stage first and last, a final gate that returns after the next edge (negative margin) or never, a ring that stops, four launches instead of five, garbled, short or absent waveform files and Liberty files without the pulse width, which must fail; `chaincheck`'s table lookup, its comparisons on `tests/cases/chaincheck/` (a doubled ring period and swapped chain edges must fail) and, marked `after_signoff`, on the tt run that `signoff run` has just left |
+| `tests/test_linebench.py` | the post script of `chain` and `ring` on hand-made waveforms: stage, whole and per-cell delays, the spread of five launches, line charges and stage energies, the least and greatest line and the largest mismatch in both orders, ring periods, input high and low times and the nulling margin with the late stage first and last, a final gate that returns after the next edge (negative margin) or never, a ring that stops, four launches instead of five, garbled, short or absent waveform files and Liberty files without the pulse width, which must fail; `chaincheck`'s table lookup, its comparisons on `tests/cases/chaincheck/` (a doubled ring period and swapped chain edges must fail) and, marked `after_signoff`, on the tt run that `signoff run` has just left; the figure tables of `linetables` from the same cases (a bench with no run and a missing figure must fail) |
 | `tests/test_spice.py` | the ngspice runner and its reading of results |
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
