@@ -11,9 +11,9 @@ DIRECTIONS = {"A": "INPUT"}
 SLEWS_NS = (0.05, 0.3, 1.5)
 SETTLE_NS = 1.0
 
-# pin A on the hd track grid, column and rows
+# pin A on the hd track grid, column and row in the lower half, mirrored in the upper half
 PIN_COLUMN = 1
-PIN_ROWS = (3, 12)
+PIN_ROW = 3
 
 
 def draw(rules, netlist):
@@ -55,7 +55,7 @@ def draw(rules, netlist):
     cell.rect("poly", gate_left, n_low - rules["poly.8"], gate_right, height - n_low + rules["poly.8"])
 
     # gate contact between the rows of each half, on pin A's track and clear of the psdm above
-    pin_x, pin_y = template.track(rules, PIN_COLUMN, PIN_ROWS[0])
+    pin_x, pin_y = template.track(rules, PIN_COLUMN, PIN_ROW)
     contact_x = snap(pin_x - size / 2, rules.grid)
     contact_y = snap(pin_y - size / 2, rules.grid)
     if contact_x < gate_left + rules["licon.8"] - 1e-9 or contact_x + size > gate_right - rules["licon.8"] + 1e-9:
@@ -65,7 +65,8 @@ def draw(rules, netlist):
     cell.halves("licon", contact_x, contact_y, contact_x + size, contact_y + size)
     grow = rules["licon.15"]
     cell.halves("npc", 0, contact_y - grow, width, contact_y + size + grow)
-    for row in PIN_ROWS:
+    rows = round(height / rules.t("track_pitch_y"))
+    for row in (PIN_ROW, rows - 1 - PIN_ROW):
         template.li1_pin(cell, "A", PIN_COLUMN, row)
 
     # source and drain contacts to the rails

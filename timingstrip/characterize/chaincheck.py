@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import functools
 import sys
 from pathlib import Path
 
@@ -87,7 +88,9 @@ def predicted(own, kit, lines_pf, slews_ns):
     return found
 
 
+@functools.cache
 def kit_library():
+    """The kit's tt Liberty, parsed once per process; callers only read it."""
     return reader.read(spice.kit_file(KIT_LIBERTY))
 
 
