@@ -1,15 +1,19 @@
 # python3 must be 3.11 or newer; the venv keeps the project's packages apart from the system's
+SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/timingstrip.toml
 # every cell unless named, as a fault's build does for the one cell that its patch touches
 CELLS ?=
 
-.PHONY: all setup gds extract lef lib verilog views signoff study test clean
+.PHONY: all setup gds extract lef lib verilog build views signoff study test clean
 
-# run a step and print its wall time
+# run a step and print its wall time and the CPU time (user plus sys) of the processes it waited
+# for, read from the recipe shell's own cutime and cstime
 define timed
-	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(2); status=$$?; read -r -a stat < /proc/$$$$/stat; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s wall, $$(( (stat[15] + stat[16]) / $$(getconf CLK_TCK) )) s CPU"; \
+	exit $$status
 endef
 
 all: signoff
@@ -42,7 +46,10 @@ views: lef verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: gds lef extract lib verilog
+# every view that signoff and the tests read, each drawn once
+build: gds lef extract lib verilog
+
+signoff: build
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # sizing study of shd_buf_x8 for its description; not part of the sign-off
@@ -53,10 +60,13 @@ study: extract
 	$(PYTHON) -m timingstrip.shd_study sweep
 	$(PYTHON) -m timingstrip.shd_study compare
 
-# the tests marked after_signoff read what signoff run has just left, such as a fault's run
-test: setup
-	$(call timed,pytest,$(PYTHON) -m pytest -q)
-	$(MAKE) --no-print-directory signoff
+# pytest reads what build drew, one worker a core and one worker a test file, so that a file's
+# module fixtures run once; the tests marked after_signoff read what signoff run has just left,
+# such as a fault's run
+WORKERS ?= $(shell nproc)
+test: build
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile)
+	$(call timed,signoff,signoff run $(CONFIG))
 	$(call timed,pytest after signoff,$(PYTHON) -m pytest -q -m after_signoff)
 
 clean:

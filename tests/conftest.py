@@ -1,6 +1,8 @@
 import pytest
 
-from timingstrip import cells, rules
+from timingstrip import ROOT, rules
+
+BUILD = ROOT / "build"
 
 
 @pytest.fixture(scope="session")
@@ -8,14 +10,14 @@ def table():
     return rules.load()
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory, table):
-    """Every cell drawn afresh, with its LEF, into one folder for the session."""
-    from timingstrip import lef
+def built_view(name, build=BUILD):
+    """A view that make drew before pytest, by its file name: build/lef for a LEF, else build/gds."""
+    path = build / ("lef" if name.endswith(".lef") else "gds") / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make test draws every cell before pytest, and make gds lef draws them alone")
+    return path
 
-    folder = tmp_path_factory.mktemp("built")
-    cells.draw_all(rules.TABLE, cells.CELLS, folder)
-    for name in cells.CELLS:
-        text = lef.cell_abstract(table, folder / f"{name}.gds", name)
-        (folder / f"{name}.lef").write_text(text)
-    return folder
+
+@pytest.fixture(scope="session")
+def built():
+    return built_view

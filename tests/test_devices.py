@@ -25,44 +25,66 @@ REFUSED = [("nfet_01v8", 0.36, 0.15, "tt"), ("nfet_01v8", 0.36, 0.15, "ss"), ("n
            ("pfet_01v8_hvt", 0.42, 0.5, "ss")]
 
 
-def deck(device, w, l):
+def instance(number, device, w, l):
+    """One device on at vdd through its own ammeter, so that it draws current from the supply."""
     model = TABLE.device(device).model
-    # on at vdd, so that every device draws current from the supply
     if device.startswith("nfet"):
-        instance = f"xm vdd vdd 0 0 {model} w={w:g} l={l:g}"
-    else:
-        instance = f"xm 0 0 vdd vdd {model} w={w:g} l={l:g}"
-    return "\n".join([
-        f"{device} w={w:g} l={l:g} operating point",
-        "vsupply vdd 0 {vdd}",
-        instance,
-        ".control",
-        "op",
-        "let id_ua = -i(vsupply) * 1e6",
-        "echo id_ua = $&id_ua",
-        ".endc",
-        ".end",
-    ])
+        return [f"va{number} vdd d{number} 0", f"xm{number} d{number} d{number} 0 0 {model} w={w:g} l={l:g}"]
+    return [f"va{number} vdd d{number} 0", f"xm{number} 0 0 d{number} d{number} {model} w={w:g} l={l:g}"]
+
+
+def deck(sizes):
+    """One operating point of every size given, each device with its own ammeter."""
+    lines = [f"{len(sizes)} device sizes, operating point", "vsupply vdd 0 {vdd}"]
+    for number, (device, w, l) in enumerate(sizes):
+        lines += instance(number, device, w, l)
+    lines += [".control", "op"]
+    for number in range(len(sizes)):
+        lines += [f"let id{number} = i(va{number}) * 1e6", f"echo id_ua_{number} = $&id{number}"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def currents(sizes, corner, folder):
+    """Each size's current at one corner in uA, or the error that stopped its run. The sizes share
+    one ngspice process, because loading the models costs more than the operating point; only
+    where that process fails does each size run alone, to tell which one stops ngspice."""
+    names = [f"id_ua_{number}" for number in range(len(sizes))]
+    try:
+        figures = spice.run(deck(sizes), corner, folder / "every", expect=names)
+        return {size: figures[name] for size, name in zip(sizes, names)}
+    except spice.SpiceError as error:
+        if len(sizes) == 1:
+            return {sizes[0]: error}
+    found = {}
+    for number, size in enumerate(sizes):
+        try:
+            found[size] = spice.run(deck([size]), corner, folder / f"alone_{number}", expect=["id_ua_0"])["id_ua_0"]
+        except spice.SpiceError as error:
+            found[size] = error
+    return found
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
+    """Each size's current or error by (device, w, l, process): every allowed size of a corner in
+    one process, each size that must fail alone."""
     corners = {c.process: c for c in CORNERS}
-    jobs = sorted({(d, w, l, c.process) for d, w, l in USED + LONG for c in CORNERS} | set(REFUSED))
+    sizes = sorted(set(USED + LONG))
+    groups = [(sizes, corners[process]) for process in corners]
+    groups += [([(device, w, l)], corners[process]) for device, w, l, process in REFUSED]
 
     # folders are made before the threads start, because pytest's temporary root is not thread-safe
-    folders = {job: tmp_path_factory.mktemp("_".join(f"{part:g}" if isinstance(part, float) else part
-                                                     for part in job)) for job in jobs}
+    folders = [tmp_path_factory.mktemp(f"group{number}") for number in range(len(groups))]
 
-    def one(job):
-        device, w, l, process = job
-        try:
-            return spice.run(deck(device, w, l), corners[process], folders[job] / "run", expect=["id_ua"])
-        except spice.SpiceError as error:
-            return error
+    def one(number):
+        group, corner = groups[number]
+        return {size + (corner.process,): value for size, value in currents(group, corner, folders[number]).items()}
 
+    found = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(zip(jobs, pool.map(one, jobs)))
+        for results in pool.map(one, range(len(groups))):
+            found.update(results)
+    return found
 
 
 def label(size):
@@ -77,8 +99,8 @@ def test_cells_use_devices():
 @pytest.mark.parametrize("size", USED + [s for s in LONG if s not in USED], ids=label)
 def test_size_runs(runs, size, process):
     result = runs[size + (process,)]
-    assert isinstance(result, dict), f"{label(size)} at {process}: {result}"
-    assert result["id_ua"] > 0
+    assert isinstance(result, float), f"{label(size)} at {process}: {result}"
+    assert result > 0
 
 
 @pytest.mark.parametrize("size", USED, ids=label)
@@ -98,3 +120,10 @@ def test_refused_size_fails(runs, job):
 def test_refused_size_not_allowed(job):
     device, w, l, _ = job
     assert not TABLE.device(device).allows(w, l)
+
+
+def test_a_stopped_run_names_its_size(tmp_path):
+    good, bad = ("nfet_01v8", 0.42, 0.15), ("pfet_01v8_hvt", 0.42, 0.5)
+    found = currents([good, bad], spice.CORNERS["ss_125C_1v60"], tmp_path)
+    assert isinstance(found[good], float) and found[good] > 0
+    assert isinstance(found[bad], spice.SpiceError)

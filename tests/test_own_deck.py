@@ -12,12 +12,12 @@ def _markers(gds, cell, folder):
 
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_cells_clean_in_own_deck(built, tmp_path, name):
-    assert _markers(built / f"{name}.gds", name, tmp_path) == []
+    assert _markers(built(f"{name}.gds"), name, tmp_path) == []
 
 
 def test_nsdm_pulled_in_is_flagged(built, table, tmp_path):
     layout = db.Layout()
-    layout.read(str(built / "decap_2h.gds"))
+    layout.read(str(built("decap_2h.gds")))
     cell = layout.cell("decap_2h")
     index = layout.find_layer(*table.layer("nsdm"))
     region = db.Region(cell.shapes(index)).sized(0, -5, 2)

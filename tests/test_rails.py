@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import built_view
 from timingstrip import ROOT, cells, rails
 
 COMMITTED = sorted((ROOT / "lef").glob("*.lef"))
@@ -10,12 +11,12 @@ COMMITTED = sorted((ROOT / "lef").glob("*.lef"))
 
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_built_gds_rails(built, table, name):
-    assert rails.check_gds(built / f"{name}.gds", name, table) == []
+    assert rails.check_gds(built(f"{name}.gds"), name, table) == []
 
 
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_built_lef_rails(built, table, name):
-    assert rails.check_lef((built / f"{name}.lef").read_text(), table, name) == []
+    assert rails.check_lef(built(f"{name}.lef").read_text(), table, name) == []
 
 
 def test_every_cell_has_a_committed_lef():
@@ -40,13 +41,13 @@ def _swap_labels(source, target, table):
 
 
 def test_swapped_gds_rails_fail(built, table, tmp_path):
-    _swap_labels(built / "decap_2h.gds", tmp_path / "decap_2h.gds", table)
+    _swap_labels(built("decap_2h.gds"), tmp_path / "decap_2h.gds", table)
     problems = rails.check_gds(tmp_path / "decap_2h.gds", "decap_2h", table)
     assert len(problems) == 3
 
 
 def test_swapped_lef_rails_fail(built, table):
-    text = (built / "fill_2h.lef").read_text()
+    text = built("fill_2h.lef").read_text()
     swapped = text.replace("VGND", "@").replace("VPWR", "VGND").replace("@", "VPWR")
     assert len(rails.check_lef(swapped, table, "swapped")) == 3
 
@@ -62,9 +63,17 @@ def test_missing_gds_fails(table, tmp_path):
         rails.check_gds(tmp_path / "none.gds", "none", table)
 
 
+def test_missing_drawn_cell_names_its_file(tmp_path):
+    (tmp_path / "gds").mkdir()
+    with pytest.raises(pytest.fail.Exception, match=r"gds/nocell\.gds is missing"):
+        built_view("nocell.gds", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match=r"lef/nocell\.lef is missing"):
+        built_view("nocell.lef", tmp_path)
+
+
 def test_wrong_cell_fails(built, table):
     with pytest.raises(rails.RailError):
-        rails.check_gds(built / "fill_2h.gds", "tap_2h", table)
+        rails.check_gds(built("fill_2h.gds"), "tap_2h", table)
 
 
 def test_garbled_lef_fails(table):
