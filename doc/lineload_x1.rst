@@ -133,7 +133,37 @@ The bench ``ring`` runs five SHD stages closed through a kit nand2_1 whose other
 
 The SHD-to-buf_16 ratios of delay, energy and period are the study's figures. They are printed as stretch rows (``chain_ratio_*``, ``chain_energy_ratio_*``, ``ring_ratio``), which gate nothing.
 
-Two comparisons are made after each ``signoff run`` by ``python -m timingstrip.characterize.chaincheck``, which ``tests/test_linebench.py`` runs on the tt run at 27 C. The ring periods are compared with five times the mean stage delay of the chain's second to fourth stages on both edges, plus the nand2's rising and falling delays from the ring itself, within 5 %. The SHD chain's four stage delays are compared with the sum of the Liberty delays of shd_buf_x8 and hdr_rcv_x2 at each stage's slew and load, within 10 %. The rising and falling chain delays differ by about 29 %, so a swapped edge and a factor of 2 both fall outside. The buf_16 chain's Liberty sum is printed only. The kit's Liberty comes from its extracted layout, while the bench runs its SPICE without wiring, so that sum is 28 % (rising) and 35 % (falling) longer than the bench at tt and 27 C.
+Two comparisons are made after each ``signoff run`` by ``python -m timingstrip.characterize.chaincheck``, which ``tests/test_linebench.py`` runs on the tt run at 27 C. The ring periods are compared with five times the mean stage delay of the chain's second to fourth stages on both edges, plus the nand2's rising and falling delays from the ring itself, within 5 %. The SHD chain's four stage delays are compared with the sum of the Liberty delays of shd_buf_x8 and hdr_rcv_x2 at each stage's slew and load, within 10 %. The rising and falling chain delays differ by about 29 %, so a swapped edge and a factor of 2 both fall outside. The buf_16 chain's Liberty sum is printed only. It is 28 % (rising) and 35 % (falling) longer than the bench at tt and 27 C, because the kit's Liberty of buf_16 is slower than the cell that the bench runs.
+
+The bench runs buf_16 on its extracted netlist, with the 21 capacitors of its layout. The run's ``cells.spice`` holds the same subcircuit that ``signoff extract signoff/timingstrip.toml sky130_fd_sc_hd__buf_16`` writes to ``build/extracted/``. ``python -m timingstrip.characterize.kitpoint`` runs the characteriser's arc deck on that netlist at one grid point of the kit's tt Liberty. The run uses the Liberty's own corner (tt, 25 C, 1.8 V), its thresholds (50 % for delays, 20 % and 80 % for slews, with a slew derate of 1) and its driver waveform, a straight ramp. The grid point has the table load nearest a chain stage's line. The table below gives the figures of its runs on commit 14d25ae (2026-12-21) on the extracted netlist and on the kit's SPICE netlist of buf_16, which has neither the wiring capacitors nor the source and drain areas.
+
+.. list-table:: buf_16 from A to X at an input slew of 0.2236 ns into 0.2321 pF, tt, 25 C (ns)
+   :header-rows: 1
+
+   * - figure
+     - kit's Liberty
+     - extracted netlist
+     - kit's SPICE netlist
+   * - cell_rise
+     - 0.2956
+     - 0.2311
+     - 0.2146
+   * - cell_fall
+     - 0.2958
+     - 0.2484
+     - 0.2303
+   * - rise_transition
+     - 0.2517
+     - 0.1655
+     - 0.1600
+   * - fall_transition
+     - 0.1351
+     - 0.0771
+     - 0.0722
+
+On the extracted netlist the cell is 22 % (rising) and 16 % (falling) faster than the table, and its output slews are 34 % and 43 % shorter. The extracted netlist is about 8 % slower than the kit's SPICE netlist, not faster. The same deck with the kit's other model library, ``libs.tech/ngspice/sky130.lib.spice`` at tt, gave 0.2124, 0.2382, 0.1459 and 0.0679 ns on the extracted netlist (a one-off ngspice run of 2026-12-21). The kit's Liberty names neither the models nor the simulator that made it, so the cause of the difference is not known.
+
+In the chain, the difference enters twice. The table's delays at the bench's own stage slews and line capacitances sum to 23 % (rising) and 24 % (falling) more than the bench. The bench's lines have slews of 0.177 ns (rising) and 0.084 ns (falling), against the table's 0.268 and 0.143 ns, which chaincheck passes on to the next stage. These longer slews raise the sum to 28 % and 35 % over the bench. The slews were read from the waveforms of ``signoff sim signoff/timingstrip.toml chain --corner tt_027C_1v80`` at 27 C on the tree of commit 7be89de (2026-12-21). The bench runs at 27 C and the kit's Liberty at 25 C, and that difference was not run apart.
 
 Figures
 -------

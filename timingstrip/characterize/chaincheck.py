@@ -65,8 +65,8 @@ def step(group, edge, slew, load):
 
 def predicted(own, kit, lines_pf, slews_ns):
     """Sum of Liberty delays in ns over the four stages of each chain and edge, each stage at the
-    slew that the stage before it gives; lines_pf holds each chain's four line capacitances with
-    the receiver's pin, slews_ns each chain's input slew by edge."""
+    Liberty's output slew of the stage before it; lines_pf holds each chain's four line
+    capacitances with the receiver's pin, slews_ns each chain's input slew by edge."""
     shd, hdr = timing(own, "shd_buf_x8", "Y"), timing(own, "hdr_rcv_x2", "Y")
     buffer = timing(kit, KIT_BUFFER, "X")
     shd_input = capacitance(own, "shd_buf_x8", "A")
@@ -127,8 +127,8 @@ def liberty_expected(chain, own, kit):
 
 def comparisons(chain, ring, own, kit):
     """(name, simulated, expected, tolerance) of each comparison; a tolerance of None is printed
-    only. The kit chain's Liberty comes from the kit's extracted layout, while the bench runs its
-    SPICE without wiring, so it is printed and not judged."""
+    only. The kit chain is printed and not judged, because the kit's Liberty of buf_16 is slower
+    than the extracted netlist that the bench runs (kitpoint runs one of its grid points)."""
     found = [("ring period, shd", _get(ring, "period_ns"), ring_expected(chain, ring), RING_TOLERANCE),
              ("ring period, kit", _get(ring, "period_kit_ns"), ring_expected(chain, ring, kit=True), RING_TOLERANCE)]
     expected = liberty_expected(chain, own, kit)

@@ -13,7 +13,7 @@ On a fresh machine, from the project root:
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
-`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused. `python -m timingstrip linetables --run "..." build/signoff/timingstrip/spec` writes the figures of the benches `lineload`, `chain` and `ring` at every corner and temperature of a sign-off run to `doc/generated/lineload_x1_figures.rst`, naming that run, and `python -m timingstrip.characterize.chaincheck` compares the ring periods and the SHD chain's delay of that run's tt bench at 27 C with the chain and the Liberty.
+`make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused. `python -m timingstrip linetables --run "..." build/signoff/timingstrip/spec` writes the figures of the benches `lineload`, `chain` and `ring` at every corner and temperature of a sign-off run to `doc/generated/lineload_x1_figures.rst`, naming that run, and `python -m timingstrip.characterize.chaincheck` compares the ring periods and the SHD chain's delay of that run's tt bench at 27 C with the chain and the Liberty. `python -m timingstrip.characterize.kitpoint` runs the characteriser's arc deck on the extracted netlist of the kit's buf_16, which `signoff extract signoff/timingstrip.toml sky130_fd_sc_hd__buf_16` writes, at one grid point of the kit's tt Liberty and prints it beside the table entries (`doc/lineload_x1.rst`).
 
 `.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
 
@@ -91,6 +91,7 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
 | `tests/test_lineload.py` | the `lineload` bench on the schematic at tt: the capacitance at 10 % of VDD against the pfets' gate area (a cell with one pfet left out must fall outside), the charge on the SHD's edges against the slow charge, and a bench without the cell, which must fail |
 | `tests/test_linebench.py` | the post script of `chain` and `ring` on hand-made waveforms: stage, whole and per-cell delays, the spread of five launches, line charges and stage energies, the least and greatest line and the largest mismatch in both orders, ring periods, input high and low times and the nulling margin with the late stage first and last, a final gate that returns after the next edge (negative margin) or never, a ring that stops, four launches instead of five, garbled, short or absent waveform files and Liberty files without the pulse width, which must fail; `chaincheck`'s table lookup, its comparisons on `tests/cases/chaincheck/` (a doubled ring period and swapped chain edges must fail) and, marked `after_signoff`, on the tt run that `signoff run` has just left; the figure tables of `linetables` from the same cases (a bench with no run and a missing figure must fail) |
+| `tests/test_kitpoint.py` | `kitpoint` on small Liberty files and the kit's tt Liberty: thresholds, slew derate and nominal corner just off the arc deck's, a missing or garbled header value and a driver waveform that is no straight ramp, which must fail; the grid point's entries, a point outside the tables, tables whose loads differ and a cell off the straight waveform; the arc deck's output at one point, where a missing, garbled or NaN result, a failed measure and an output off its rail must fail, and a missing netlist |
 | `tests/test_spice.py` | the ngspice runner and its reading of results |
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
