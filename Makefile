@@ -60,12 +60,12 @@ study: extract
 	$(PYTHON) -m timingstrip.shd_study sweep
 	$(PYTHON) -m timingstrip.shd_study compare
 
-# pytest reads what build drew, one worker a core and one worker a test file, so that a file's
-# module fixtures run once; the tests marked after_signoff read what signoff run has just left,
-# such as a fault's run
+# pytest reads what build drew, one worker a core; the tests that share a costly module fixture
+# carry one xdist_group, so that it runs once. The tests marked after_signoff read what signoff
+# run has just left, such as a fault's run
 WORKERS ?= $(shell nproc)
 test: build
-	$(call timed,pytest,$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile)
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup)
 	$(call timed,signoff,signoff run $(CONFIG))
 	$(call timed,pytest after signoff,$(PYTHON) -m pytest -q -m after_signoff)
 

@@ -711,6 +711,10 @@ def test_a_cell_without_its_liberty_attributes_fails(monkeypatch):
 
 # hdr_rcv_x2 on its schematic
 
+# the tests of the fixture below share one worker, so that it runs once
+HDR_AT_TT = pytest.mark.xdist_group("hdr_at_tt")
+
+
 @pytest.fixture(scope="module")
 def hdr_at_tt(tmp_path_factory):
     """The arc and leakage of hdr_rcv_x2 on the schematic at tt, on the module's own axes."""
@@ -734,6 +738,7 @@ def test_nearest_zero_either_order():
     assert nearest_zero({"cell_rise": [[0.3, 0.2]], "cell_fall": [[0.1, -0.01]]}) == ("cell_fall", 0, 1)
 
 
+@HDR_AT_TT
 def test_hdr_liberty_on_the_schematic(hdr_at_tt):
     hdr, arc, leak = hdr_at_tt
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -764,6 +769,7 @@ def test_hdr_arc_at_ss(tmp_path):
         assert all(row[0] < row[1] for row in arc[kind])
 
 
+@HDR_AT_TT
 def test_step_size_at_the_entry_nearest_zero(hdr_at_tt, tmp_path):
     """The entry nearest zero again with a 1 ps step, within the rebuilt check's 0.5 ps."""
     hdr, arc, _ = hdr_at_tt
@@ -775,6 +781,7 @@ def test_step_size_at_the_entry_nearest_zero(hdr_at_tt, tmp_path):
     assert abs(fine[kind][0][0] - arc[kind][i][j]) < 0.5e-3
 
 
+@HDR_AT_TT
 def test_entry_nearest_zero_is_inside_the_table(hdr_at_tt):
     _, arc, _ = hdr_at_tt
     kind, i, j = nearest_zero(arc)

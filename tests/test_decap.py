@@ -8,6 +8,9 @@ import pytest
 from timingstrip import ROOT, netlist, spice
 from timingstrip.handcalc import gate_area_ff, oxide
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("decap")
+
 BENCH = ROOT / "benches" / "decap.sp"
 CASES = Path(__file__).parent / "cases" / "spice"
 TT = spice.CORNERS["tt_027C_1v80"]

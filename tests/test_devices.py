@@ -5,6 +5,9 @@ import pytest
 from timingstrip import ROOT, netlist, rules, spice
 from timingstrip.spice import Corner
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("devices")
+
 # the CI corners and the fast one, cold
 CORNERS = (*spice.CORNERS.values(), Corner("ff", 1.95, -40))
 WORKERS = 4

@@ -10,6 +10,9 @@ import pytest
 from timingstrip import ROOT, spice
 from timingstrip.characterize import liberty, model, run, sequential
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("edff_benches")
+
 BENCHES = ROOT / "benches"
 SCHEMATIC = ROOT / "cells" / "edff_x1.spice"
 TT = spice.CORNERS["tt_027C_1v80"]

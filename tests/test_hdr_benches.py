@@ -9,6 +9,9 @@ from timingstrip.characterize import liberty, thresholdtime
 from timingstrip.handcalc import gate_area_ff
 from waves import crossing, read_waves, with_waves
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("hdr_benches")
+
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "spice"
 TT = spice.CORNERS["tt_027C_1v80"]

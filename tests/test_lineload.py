@@ -7,6 +7,9 @@ from timingstrip import ROOT, netlist, shd_study, spice
 from timingstrip.characterize import CharacterizeError, chaincheck, liberty
 from timingstrip.handcalc import gate_area_ff
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("lineload")
+
 BENCH = ROOT / "benches" / "lineload.sp"
 CASES = Path(__file__).parent / "cases" / "spice"
 TT = spice.CORNERS["tt_027C_1v80"]

@@ -6,6 +6,9 @@ import pytest
 
 from timingstrip import rules, ruletest
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("rule_table")
+
 CASES = Path(__file__).parent / "cases" / "rules"
 TABLE = rules.load()
 

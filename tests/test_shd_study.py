@@ -3,6 +3,9 @@ import pytest
 from timingstrip import netlist, shd_study, spice
 from timingstrip.shd_study import StudyError
 
+# the module's fixtures run once, on one worker
+pytestmark = pytest.mark.xdist_group("shd_study")
+
 TT = spice.CORNERS["tt_027C_1v80"]
 ONE = ".subckt one A VGND VNB VPB VPWR Y\nxp1 a1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=3\n.ends\n"
 

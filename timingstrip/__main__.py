@@ -9,8 +9,8 @@ def gds(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     names = args.cells or cells.CELLS
-    for name, path in zip(names, cells.draw_all(args.table, names, out)):
-        print(f"{name}: {path}")
+    for name, (path, drawn_s, routed_s) in zip(names, cells.draw_all(args.table, names, out)):
+        print(f"{name}: {path}, drawn in {drawn_s:.1f} s of CPU, {routed_s:.1f} s of it routing")
 
 
 def abstracts(args):

@@ -65,6 +65,8 @@ class Frame:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self._index = {}
+        # CPU seconds that the router took, for cells whose nets are routed
+        self.route_s = 0.0
 
     def index(self, layer):
         if layer not in self._index:

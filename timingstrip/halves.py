@@ -1,3 +1,5 @@
+import time
+
 import klayout.db as db
 
 from timingstrip import template
@@ -314,7 +316,9 @@ def finish(cell, rules, router, terminals, joined, pins, centres, probes, first=
             terminals[net].append([("li1", (0.0, y - half_li, cell.width, y + half_li))])
 
     nets = route_order(sorted(net for net in terminals if len(terminals[net]) > 1 and net not in joined), first)
+    started = time.process_time()
     router.route_all({net: terminals[net] for net in nets})
+    cell.route_s = time.process_time() - started
     router.finish()
     for layer, box, net in router.wires:
         cell.rect(layer, *box)

@@ -1,5 +1,6 @@
 import importlib
 import os
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -15,15 +16,17 @@ def module(cell):
 def _draw(table_path, name, out):
     from timingstrip import netlist, rules
 
+    started = time.process_time()
     frame = module(name).draw(rules.load(table_path), netlist.load(name))
     path = Path(out) / f"{name}.gds"
     frame.write(path)
-    return path
+    return path, time.process_time() - started, frame.route_s
 
 
 def draw_all(table_path, names, out):
     """Each named cell drawn to out/NAME.gds, one process per cell, since edff_x1's router alone
-    takes minutes; returns the paths in the order of names."""
+    takes minutes; returns (path, CPU seconds of drawing, CPU seconds of routing) in the order of
+    names."""
     for name in names:
         module(name)
     workers = max(1, min(len(names), len(os.sched_getaffinity(0))))
