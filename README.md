@@ -9,13 +9,13 @@ On a fresh machine, from the project root:
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` with the project and its packages, draws every cell, writes the LEF abstracts, extracts the layouts, characterises every cell into `build/lib/` and `build/verilog/`, and runs `signoff run signoff/timingstrip.toml` |
-| `make test` | the same set-up, then the pytest suites, then the whole chain of `make`, then the tests marked `after_signoff`, which read what that `signoff run` left (the slow-shadow fault's run and the tt runs of `chain` and `ring`) |
+| `make test` | the same set-up and build, then the pytest suites in one worker a core on the cells and views just built (pytest-xdist), then `signoff run`, then the tests marked `after_signoff`, which read what that `signoff run` left (the slow-shadow fault's run and the tt runs of `chain` and `ring`) |
 
 `make study` runs the sizing study of `shd_buf_x8` (saturation-current factors, the stage sweep on the schematic and the comparison on the extracted netlists) and rewrites the tables in `doc/generated/`. It is not part of the sign-off; it took about 7 minutes on this 8-core machine on 2026-12-20, beside a sign-off run.
 
 `make views` copies the LEF, Liberty and Verilog views just built over the committed ones in `lef/`, `lib/` and `verilog/`; the `rebuilt` check of `signoff run` requires them to be equal. `python -m timingstrip datasheet --run "..." lib/*.lib` rewrites `doc/datasheet.rst` from the committed Liberty files, naming the run that wrote them. Once the Liberty files hold `hdr_rcv_x2`, its section also gives the total transistor widths of the reference beside those of this library, and `--hdr-thresholds FILE` adds its thresholds and the delays from them, read from a TOML file that names its run. `python -m timingstrip thresholds --run "..." build/signoff/timingstrip/spec` writes them to `doc/hdr_thresholds.toml` from the logs of `hdr_dc` (at each corner's own temperature) and `hdr_slow` that a sign-off run leaves, naming that run. Without `hdr_rcv_x2` in the Liberty files the datasheet has no receiver section, and threshold figures given then are refused. `python -m timingstrip linetables --run "..." build/signoff/timingstrip/spec` writes the figures of the benches `lineload`, `chain` and `ring` at every corner and temperature of a sign-off run to `doc/generated/lineload_x1_figures.rst`, naming that run, and `python -m timingstrip.characterize.chaincheck` compares the ring periods and the SHD chain's delay of that run's tt bench at 27 C with the chain and the Liberty. `python -m timingstrip.characterize.kitpoint` runs the characteriser's arc deck on the extracted netlist of the kit's buf_16, which `signoff extract signoff/timingstrip.toml sky130_fd_sc_hd__buf_16` writes, at one grid point of the kit's tt Liberty and prints it beside the table entries (`doc/lineload_x1.rst`).
 
-`.ci/run` installs Debian's `make`, then calls `make test` and prints each stage's wall time and `signoff/pending`.
+`.ci/run` installs Debian's `make` and `patch`, then calls `make test` and prints `signoff/pending`. Each stage prints its wall time and the CPU time (user and system) of the processes it ran, and `.ci/run` prints both totals. Every cell is drawn once, by `make gds`, which prints each cell's drawing and routing CPU time; a test that needs a drawn cell reads it from `build/` and fails with the name of the missing file when there is none. The CI budget and the runs that measured it are in `doc/design_review.rst` (section CI cost).
 
 ## Characterisation
 
