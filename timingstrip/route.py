@@ -18,6 +18,66 @@ def _rounded(box):
     return tuple(round(v, 6) for v in box)
 
 
+# The search keeps its costs as Python floats but adds and compares them by numpy 2's rules for a
+# cut's float32 price, a wire's float64 price and a source's Python 0.0, because every tie in the
+# queue decides a route. The three kinds below apply those rules where they differ from float64.
+
+class _Single(float):
+    """A float32 cost: added to another in float32, less 1e-12 in float32, otherwise a float64."""
+    __slots__ = ()
+
+    def __add__(self, other):
+        if type(other) is _Single:
+            return _Single(np.float32(self) + np.float32(other))
+        return float(self) + other
+
+    def __sub__(self, other):
+        return float(np.float32(self) - other)
+
+
+class _Start(float):
+    """A source's cost of 0.0, to which a float32 price adds as a float32."""
+    __slots__ = ()
+
+    def __add__(self, other):
+        if type(other) is _Single:
+            return other
+        return float(self) + other
+
+
+class _Estimate(_Single):
+    """A source's key in the queue, which a float32 key compares with in float32."""
+    __slots__ = ("single",)
+
+    def __new__(cls, value):
+        made = super().__new__(cls, value)
+        made.single = float(np.float32(value))
+        return made
+
+    def _own(self, other):
+        return self.single if type(other) is _Single else float(self)
+
+    def __eq__(self, other):
+        return self._own(other) == float(other)
+
+    def __ne__(self, other):
+        return self._own(other) != float(other)
+
+    def __lt__(self, other):
+        return self._own(other) < float(other)
+
+    def __le__(self, other):
+        return self._own(other) <= float(other)
+
+    def __gt__(self, other):
+        return self._own(other) > float(other)
+
+    def __ge__(self, other):
+        return self._own(other) >= float(other)
+
+    __hash__ = float.__hash__
+
+
 class Router:
     """Connects the terminals of each net on li1 and met1 in a rectangle, keeping the spacing rules.
 
@@ -289,17 +349,7 @@ class Router:
         hard = self._hard(net, walls=share is None if walls is None else walls)
         soft = self._soft(net, share or 0.0)
         xs, ys = self._candidates(net, terminals)
-        prefix = {}
-        for layer in self.layers:
-            blocked = hard[layer].astype(np.int32)
-            prefix[layer] = (np.concatenate([np.zeros((self.ny, 1), np.int32), np.cumsum(blocked, axis=1)], axis=1),
-                             np.concatenate([np.zeros((1, self.nx), np.int32), np.cumsum(blocked, axis=0)], axis=0))
-            cost = soft[layer].astype(np.float64)
-            prefix[layer + "_cost"] = (
-                np.concatenate([np.zeros((self.ny, 1)), np.cumsum(cost, axis=1)], axis=1),
-                np.concatenate([np.zeros((1, self.nx)), np.cumsum(cost, axis=0)], axis=0))
-        grid = (xs, ys, [self._lattice(x, self.area[1])[1] for x in xs],
-                [self._lattice(self.area[0], y)[0] for y in ys])
+        graph = self._graph(xs, ys, hard, soft)
 
         def nodes(terminal):
             found = []
@@ -321,7 +371,7 @@ class Router:
             for k, terminal in enumerate(left):
                 for node in nodes(terminal):
                     goals[node] = k
-            path = self._search(tree, goals, grid, hard, soft, prefix, own + made)
+            path = self._search(tree, goals, graph, hard, own + made)
             if path is None:
                 raise RouteError(f"{net}: no route to {[left[k] for k in sorted(set(goals.values()))]}")
             new = self._shapes(path, xs, ys, hard)
@@ -358,71 +408,166 @@ class Router:
     def _lattice(self, x, y):
         return (int(round((y - self.area[1]) / self.grid)), int(round((x - self.area[0]) / self.grid)))
 
-    def _search(self, sources, goals, grid, hard, soft, prefix, own):
-        xs, ys, lattice_x, lattice_y = grid
+    def _graph(self, xs, ys, hard, soft):
+        """The price of every step between neighbouring candidate points, for one net, from prefix
+        sums of the rasters along the candidate rows and columns. Steps are positive, and a step
+        across a forbidden position is kept negated."""
+        size_x, size_y = len(xs), len(ys)
+        columns = np.array([self._lattice(x, self.area[1])[1] for x in xs])
+        rows = np.array([self._lattice(self.area[0], y)[0] for y in ys])
+        length_x = np.abs(np.diff(np.array(xs)))
+        length_y = np.abs(np.diff(np.array(ys)))
+        left, right = np.minimum(columns[:-1], columns[1:]), np.maximum(columns[:-1], columns[1:]) + 1
+        low, high = np.minimum(rows[:-1], rows[1:]), np.maximum(rows[:-1], rows[1:]) + 1
+        plus_x, minus_x, plus_y, minus_y = [], [], [], []
+        for layer in self.layers:
+            blocked = hard[layer]
+            cost = soft[layer]
+            across = self.cost["across"].get(layer)
+
+            # along x on each candidate row
+            line = np.cumsum(blocked[rows].astype(np.int32), axis=1)
+            line = np.concatenate([np.zeros((size_y, 1), np.int32), line], axis=1)
+            price = np.cumsum(cost[rows].astype(np.float64), axis=1)
+            price = np.concatenate([np.zeros((size_y, 1)), price], axis=1)
+            along_x = length_x * self.cost[layer] + (price[:, right] - price[:, left]) * self.grid
+            if across and across[0] == "x":
+                along_x = along_x + length_x * across[1]
+            along_x = np.where(line[:, right] - line[:, left] != 0, -along_x, along_x).T
+
+            # along y on each candidate column
+            line = np.cumsum(blocked[:, columns].astype(np.int32), axis=0)
+            line = np.concatenate([np.zeros((1, size_x), np.int32), line], axis=0)
+            price = np.cumsum(cost[:, columns].astype(np.float64), axis=0)
+            price = np.concatenate([np.zeros((1, size_x)), price], axis=0)
+            along_y = length_y[:, None] * self.cost[layer] + (price[high, :] - price[low, :]) * self.grid
+            if across and across[0] == "y":
+                along_y = along_y + length_y[:, None] * across[1]
+            along_y = np.where(line[high, :] - line[low, :] != 0, -along_y, along_y).T
+
+            # one entry a point, in the order layer, x, y, and None where a step leaves the candidates
+            plus_x += along_x.ravel().tolist() + [None] * size_y
+            minus_x += [None] * size_y + along_x.ravel().tolist()
+            table = np.concatenate([along_y, np.zeros((size_x, 1))], axis=1).ravel().tolist()
+            table[size_y - 1::size_y] = [None] * size_x
+            plus_y += table
+            table = np.concatenate([np.zeros((size_x, 1)), along_y], axis=1).ravel().tolist()
+            table[::size_y] = [None] * size_x
+            minus_y += table
+
+        # cut prices are float32, as the cost raster is
+        cuts = {cut: (self.cost[cut] + soft[cut][np.ix_(rows, columns)]).T.ravel().tolist() for cut in self.cuts}
+        return {"xs": xs, "ys": ys, "rows": rows, "columns": columns, "cuts": cuts,
+                "steps": ((plus_x, size_y, 1), (minus_x, -size_y, 1), (plus_y, 1, 2), (minus_y, -1, 2))}
+
+    def _search(self, sources, goals, graph, hard, own):
+        xs, ys = graph["xs"], graph["ys"]
+        size_x, size_y = len(xs), len(ys)
+        plane = size_x * size_y
+        index = {layer: k for k, layer in enumerate(self.layers)}
+
+        def number(node):
+            return (index[node[0]] * size_x + node[1]) * size_y + node[2]
+
+        def point(number):
+            layer, rest = divmod(number, plane)
+            return (self.layers[layer], *divmod(rest, size_y))
+
         gx = [xs[n[1]] for n in goals]
         gy = [ys[n[2]] for n in goals]
         box = (min(gx), min(gy), max(gx), max(gy))
+        to_x = [max(box[0] - x, 0, x - box[2]) for x in xs]
+        to_y = [max(box[1] - y, 0, y - box[3]) for y in ys]
+        guess = [a + b for a in to_x for b in to_y] * len(self.layers)
 
-        def guess(i, j):
-            x, y = xs[i], ys[j]
-            return max(box[0] - x, 0, x - box[2]) + max(box[1] - y, 0, y - box[3])
+        goal = bytearray(plane * len(self.layers))
+        for node in goals:
+            if node not in sources:
+                goal[number(node)] = 1
 
-        queue, best, parent = [], {}, {}
-        count = 0
-        for layer, i, j in sorted(sources):  # sorted: set order follows the string hash seed
-            state = (layer, i, j, "")
-            best[state] = 0.0
-            heapq.heappush(queue, (guess(i, j), 0.0, count, state))
-            count += 1
-        while queue:
-            _, cost, _, state = heapq.heappop(queue)
-            if best.get(state, math.inf) < cost - 1e-12:
-                continue
-            layer, i, j, heading = state
-            node = (layer, i, j)
-            if node in goals and node not in sources:
-                path = [node]
-                while state in parent:
-                    state = parent[state]
-                    path.append(state[:3])
-                return list(reversed(path))
-            moves = []
-            for di, dj, name in ((1, 0, "x"), (-1, 0, "x"), (0, 1, "y"), (0, -1, "y")):
-                ni, nj = i + di, j + dj
-                if not (0 <= ni < len(xs) and 0 <= nj < len(ys)):
-                    continue
-                if name == "x":
-                    a, b = sorted((lattice_x[i], lattice_x[ni]))
-                    line = prefix[layer][0][lattice_y[j]]
-                    price = prefix[layer + "_cost"][0][lattice_y[j]]
-                    length = abs(xs[ni] - xs[i])
-                else:
-                    a, b = sorted((lattice_y[j], lattice_y[nj]))
-                    line = prefix[layer][1][:, lattice_x[i]]
-                    price = prefix[layer + "_cost"][1][:, lattice_x[i]]
-                    length = abs(ys[nj] - ys[j])
-                if line[b + 1] - line[a] and not self._inside(own, layer, xs, ys, i, j, ni, nj):
-                    continue
-                step = length * self.cost[layer] + (price[b + 1] - price[a]) * self.grid
-                across = self.cost["across"].get(layer)
-                if across and across[0] == name:
-                    step += length * across[1]
-                if heading and heading != name:
-                    step += self.cost["bend"]
-                moves.append(((layer, ni, nj, name), step))
-            y, x = lattice_y[j], lattice_x[i]
+        # cuts from each point, in the order of self.cuts; the lists repeat for every layer
+        changes = []
+        for layer in self.layers:
+            found = []
             for cut, pair in self.cuts.items():
-                if layer in pair and not hard[cut][y, x]:
+                if layer in pair:
                     other = pair[1] if layer == pair[0] else pair[0]
-                    moves.append(((other, i, j, ""), self.cost[cut] + soft[cut][y, x]))
-            for nxt, step in moves:
+                    free = (~hard[cut][np.ix_(graph["rows"], graph["columns"])]).T.ravel().tolist()
+                    found.append((free * len(self.layers), graph["cuts"][cut] * len(self.layers),
+                                  (index[other] - index[layer]) * plane))
+            changes += [found] * plane
+
+        inside = {}
+
+        def through(node, delta):
+            # a step over a forbidden position is allowed within one shape of the net
+            low, along_y = min(node, node + delta), delta in (1, -1)
+            if (low, along_y) not in inside:
+                layer, i, j = point(low)
+                ni, nj = (i, j + 1) if along_y else (i + 1, j)
+                inside[low, along_y] = self._inside(own, layer, xs, ys, i, j, ni, nj)
+            return inside[low, along_y]
+
+        # a state is a point and its heading (none, x or y) in its lowest two bits
+        moves = graph["steps"]
+        bend = self.cost["bend"]
+        states = 4 * plane * len(self.layers)
+        best, limit, parent = [math.inf] * states, [math.inf] * states, [-1] * states
+        queue = []
+        count = 0
+        for node in sorted(sources):  # sorted: set order follows the string hash seed
+            state = number(node) << 2
+            best[state] = _Start()
+            limit[state] = best[state] - 1e-12
+            heapq.heappush(queue, (_Estimate(guess[state >> 2]), best[state], count, state))
+            count += 1
+        pop, push = heapq.heappop, heapq.heappush
+        while queue:
+            _, cost, _, state = pop(queue)
+            if best[state] < cost - 1e-12:
+                continue
+            node, heading = state >> 2, state & 3
+            if goal[node]:
+                path = [point(node)]
+                while parent[state] >= 0:
+                    state = parent[state]
+                    path.append(point(state >> 2))
+                return list(reversed(path))
+            plain = type(cost) is float
+            for table, delta, name in moves:
+                step = table[node]
+                if step is None:
+                    continue
+                if step < 0:
+                    if not through(node, delta):
+                        continue
+                    step = -step
+                if heading and heading != name:
+                    step += bend
                 total = cost + step
-                if total < best.get(nxt, math.inf) - 1e-12:
-                    best[nxt] = total
-                    parent[nxt] = state
+                following = (node + delta) << 2 | name
+                if total < limit[following]:
+                    best[following] = total
+                    limit[following] = total - 1e-12
+                    parent[following] = state
                     count += 1
-                    heapq.heappush(queue, (total + guess(nxt[1], nxt[2]), total, count, nxt))
+                    if type(total) is float:
+                        push(queue, (total + guess[node + delta], total, count, following))
+                    else:
+                        push(queue, (_Single(np.float32(total) + guess[node + delta]), total, count, following))
+            for free, prices, offset in changes[node]:
+                if free[node]:
+                    total = cost + prices[node] if plain else cost + _Single(prices[node])
+                    following = (node + offset) << 2
+                    if total < limit[following]:
+                        best[following] = total
+                        limit[following] = total - 1e-12
+                        parent[following] = state
+                        count += 1
+                        if type(total) is float:
+                            push(queue, (total + guess[node + offset], total, count, following))
+                        else:
+                            push(queue, (_Single(np.float32(total) + guess[node + offset]), total, count, following))
         return None
 
     def _inside(self, own, layer, xs, ys, i, j, ni, nj):
