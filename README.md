@@ -95,6 +95,7 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | `tests/test_spice.py` | the ngspice runner and its reading of results |
 | `tests/test_netlist.py` | the schematic reader, fingers given with `m=` included |
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
+| `tests/test_route.py` | the router's queue costs, which add and compare as numpy's float32 and float64 scalars do (unequal keys in both orders), and its step prices against sums over the whole raster, with a step over a forbidden position negated |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
 | `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, the system's energy against the waveforms and the line's C VDD, and the SHD's delay to tt's stated VM+ and VM-, found by the bench's post script on the written line, against ngspice's own measure of the same run |
 | `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, garbled threshold files, and threshold files read from the bench logs of a run in `tests/cases/signoff_spec/` (a missing log, a garbled figure and an absent figure must fail) |
