@@ -25,8 +25,8 @@ def _draw(table_path, name, out):
 
 def draw_all(table_path, names, out):
     """Each named cell drawn to out/NAME.gds, one process per cell, since edff_x1's router alone
-    takes minutes; returns (path, CPU seconds of drawing, CPU seconds of routing) in the order of
-    names."""
+    takes about a minute; returns (path, CPU seconds of drawing, CPU seconds of routing) in the
+    order of names."""
     for name in names:
         module(name)
     workers = max(1, min(len(names), len(os.sched_getaffinity(0))))
