@@ -84,8 +84,15 @@ xk4 k3 0 vk4 vcells k4 kit_stage
 xkend k4 0 0 vend vend kend sky130_fd_sc_hd__buf_16
 ckend kend 0 {cend}
 
-* a 10 ps largest step moves a stage delay by under 1 ps against 5 ps
-.tran 5p 72n 0 10p
+* the truncation error sets the step, with the charge tolerance cut to the cells' small nodes, so
+* the step is fine while edges travel and grows to as much as 1 ns between them
+.options klu chgtol=1e-16 trtol=2
+.tran 5p 72n 0 1n
+
+* only what the post script and vdd_v read
+.save v(in) v(s0) v(s1) v(s2) v(s3) v(s4) v(k0) v(k1) v(k2) v(k3) v(k4) v(xs1.line) v(xs2.line) v(xs3.line) v(xs4.line)
++ i(vs1) i(vs2) i(vs3) i(vs4) i(vk1) i(vk2) i(vk3) i(vk4) i(v.xs1.vline) i(v.xs2.vline) i(v.xs3.vline) i(v.xs4.vline)
++ i(v.xk1.vline) i(v.xk2.vline) i(v.xk3.vline) i(v.xk4.vline) v(vcells)
 .control
 run
 * columns for the post script: the stage boundaries, each stage's supply and line current
