@@ -100,9 +100,16 @@ xk5 k4 0 vkit vcells k5 kit_last
 xout_kit k0 0 0 vkit vkit ring_kit sky130_fd_sc_hd__buf_2
 cring_kit ring_kit 0 {cout}
 
-* a 20 ps largest step moves the period by under 0.1 % against 5 ps; 34 ns holds two whole
-* cycles of the slowest ring, at ss and -40 C
-.tran 5p 34n 0 20p
+* the rings switch throughout the run, so a fixed 22 ps step takes fewer steps than one set by the
+* truncation error, at the cost of a period slightly longer than a 5 ps step gives
+.options klu bypass=1
+* 34 ns holds two whole cycles of the slowest ring, at ss and -40 C
+.tran 5p 34n 0 22p
+
+* only what the post script reads
+.save v(ring) v(ring_kit) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5)
++ v(xr1.xshd.b1) v(xr1.xshd.b2) v(xr2.xshd.b1) v(xr2.xshd.b2) v(xr3.xshd.b1) v(xr3.xshd.b2)
++ v(xr4.xshd.b1) v(xr4.xshd.b2) v(xr5.xshd.b1) v(xr5.xshd.b2)
 .control
 run
 * columns for the post script: both outputs, every stage boundary and the final gates of each SHD
