@@ -100,11 +100,11 @@ xk5 k4 0 vkit vcells k5 kit_last
 xout_kit k0 0 0 vkit vkit ring_kit sky130_fd_sc_hd__buf_2
 cring_kit ring_kit 0 {cout}
 
-* the rings switch throughout the run, so a fixed 22 ps step takes fewer steps than one set by the
-* truncation error, at the cost of a period slightly longer than a 5 ps step gives
+* the rings switch throughout the run, so a fixed 20 ps ceiling takes fewer steps than the truncation
+* error would; it gives a period 0.41 % longer than a 5 ps ceiling at tt and 27 C. 34 ns holds two
+* whole cycles of the slowest ring, at ss and -40 C
 .options klu bypass=1
-* 34 ns holds two whole cycles of the slowest ring, at ss and -40 C
-.tran 5p 34n 0 22p
+.tran 5p 34n 0 20p
 
 * only what the post script reads
 .save v(ring) v(ring_kit) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5)
