@@ -34,7 +34,7 @@ def liberty(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in corners:
-        corner = spice.CORNERS[name]
+        corner = spice.corner(name)
         text = writer.write(library.assemble(models, results, corner), "python -m timingstrip lib")
         path = out / f"timingstrip__{name}.lib"
         path.write_text(text)

@@ -61,6 +61,11 @@ def ci_corners(path=ROOT / "signoff" / "timingstrip.limits.toml"):
 CORNERS = ci_corners()
 
 
+def corner(name):
+    """A CI corner by name, or any other that its name describes."""
+    return CORNERS[name] if name in CORNERS else Corner.parse(name)
+
+
 def schematic(cell):
     return ROOT / "cells" / f"{cell}.spice"
 
