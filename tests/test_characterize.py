@@ -9,7 +9,7 @@ import pytest
 
 from timingstrip import ROOT, spice
 from timingstrip.characterize import (CharacterizeError, datasheet, decks, energycheck, library, liberty, model,
-                                      pulsecheck, run, verilog)
+                                      pulsecheck, run, sequential, verilog)
 from timingstrip.characterize.model import Model
 
 CASES = Path(__file__).parent / "cases"
@@ -259,6 +259,42 @@ def test_arc_deck_ramps_and_thresholds():
     with pytest.raises(CharacterizeError, match="side inputs"):
         decks.arc(Model("nand", ("A", "B", "VGND", "VPWR", "Y"), 1.0, {"Y": "!(A&B)"}), "A", "Y",
                   "negative_unate", (0.06,), (0.25,), 1.8)
+
+
+# step ceilings
+
+def tran_lines(deck):
+    return [line.strip() for line in deck.splitlines() if line.strip().startswith("tran ")]
+
+
+def test_tran_line_has_its_ceiling():
+    assert decks.tran("3.5n") == "tran 5p 3.5n 0 20p"
+    assert decks.tran("$&stop", decks.FINE_CEILING_PS) == "tran 5p $&stop 0 5p"
+    # below the step the step follows, as in the 1 ps run of the receiver's entry nearest zero
+    assert decks.tran("3.5n", 1) == "tran 1p 3.5n 0 1p"
+
+
+def test_every_deck_of_the_characteriser_has_a_ceiling():
+    shd = shd_model((0.01, 1.5), (0.005, 0.5), (0.01, 0.05))
+    edff = model.from_module("edff_x1", model.ports(ROOT / "cells" / "edff_x1.spice", "edff_x1"), 1.0)
+    job = {j.name: j for j in run.jobs([edff], [TT.name])}
+    found = {
+        "arc": decks.arc(shd, "A", "Y", "positive_unate", shd.slews, shd.loads, 1.8)[0],
+        "charge": decks.charge(lineload_model(), "A", (0.05, 1.5), 1.8)[0],
+        "pulse": decks.pulse(shd, "A", "Y", "positive_unate", "low", shd.pulse_slews, shd.loads, 1.8, 0.05, 2.5, 8,
+                             shd.nulled["low"]),
+        "sequential arc": sequential.arc(edff, "CLK", job["arc_CLK"].trials, (0.01,), (0.005,), 1.8, 2.5)[0],
+        "search": sequential.search(edff, "t", job["setup_CLK_IQ_rise"].trials, (0.01, 0.05), 0.002, 1.8, 2.5,
+                                    -1.0, 1.0),
+        "leakage": sequential.leakage(edff, job["leakage"].trials, 1.8),
+    }
+    for kind, deck in found.items():
+        lines = tran_lines(deck)
+        assert lines and all(re.fullmatch(r"tran 5p \S+ 0 (20|5)p", line) for line in lines), kind
+    fine = {kind: sum(line.endswith(" 0 5p") for line in tran_lines(deck)) for kind, deck in found.items()}
+    # the pulse's timing run at each slew, and in each search at each slew the reference and the
+    # run near a criterion
+    assert fine == {"arc": 0, "charge": 0, "pulse": 2, "sequential arc": 0, "search": 2 * 2 * 2, "leakage": 0}
 
 
 # writers, on the small case
@@ -769,9 +805,10 @@ def test_step_size_at_the_entry_nearest_zero(hdr_at_tt, tmp_path):
     hdr, arc, _ = hdr_at_tt
     kind, i, j = nearest_zero(arc)
     point = replace(hdr, slews=(hdr.slews[i],), loads=(hdr.loads[j],))
-    fine = run.execute(run.Job("hdr_rcv_x2", "arc", TT.name, "A", "Y"), point, TT, tmp_path, HDR_SCHEMATIC, step_ps=1)
-    print(f"{kind} at {hdr.slews[i]} ns and {hdr.loads[j]} pF: {arc[kind][i][j] * 1e3:.3f} ps at "
-          f"{decks.STEP_PS} ps, {fine[kind][0][0] * 1e3:.3f} ps at 1 ps")
+    fine = run.execute(run.Job("hdr_rcv_x2", "arc", TT.name, "A", "Y"), point, TT, tmp_path, HDR_SCHEMATIC,
+                       ceiling_ps=1)
+    print(f"{kind} at {hdr.slews[i]} ns and {hdr.loads[j]} pF: {arc[kind][i][j] * 1e3:.3f} ps with a "
+          f"{decks.CEILING_PS} ps ceiling, {fine[kind][0][0] * 1e3:.3f} ps with 1 ps")
     assert abs(fine[kind][0][0] - arc[kind][i][j]) < 0.5e-3
 
 

@@ -119,9 +119,8 @@ def test_compare_clock_to_q_against_the_characteriser(compare_tt, tmp_path):
     edff = model.from_module("edff_x1", model.ports(SCHEMATIC, "edff_x1"), 1.0)
     trials = [t for t in sequential.arcs(edff)[("CLK", "Q")]
               if dict(t.start.inputs)["CLKS"] == 0 and dict(t.start.states)["IS"] == 0]
-    deck, _ = sequential.arc(edff, "CLK", "Q", trials, (0.05,), (0.005,), TT.vdd, edff.settle_ns)
-    found = run.read(spice.execute(deck, TT, tmp_path, [SCHEMATIC]),
-                     {(f"{n}{t}", 0, 0) for n in sequential.ARC_RESULTS for t in range(len(trials))})
+    deck, _ = sequential.arc(edff, "CLK", trials, (0.05,), (0.005,), TT.vdd, edff.settle_ns)
+    found = run.read(spice.execute(deck, TT, tmp_path, [SCHEMATIC]), sequential.arc_results(trials, 1, 1))
     for t, trial in enumerate(trials):
         assert compare_tt[f"edff_clk_q_{trial.out_edge}_ns"] == pytest.approx(found[(f"d{t}", 0, 0)] * 1e9, rel=0.03)
     # the two edges differ by more than the tolerance, so that a swap would show

@@ -7,6 +7,14 @@ SLEW_SPAN = 0.6
 START_NS = 0.5
 # 5 ps moves a delay by under 0.1 ps against 1 ps at the design load
 STEP_PS = 5
+# every run takes the steps that signoff's truncation-error control allows, under this ceiling,
+# which bounds them where nothing moves. Against 5 ps throughout, 20 ps keeps every Liberty figure
+# within 0.5 % or 1 ps, and 100 ps moves edff_x1's energy at the largest slew and load by more
+CEILING_PS = 20
+# a run whose outcome turns on a fraction of a picosecond keeps 5 ps: a search run near one of its
+# criteria, and the run that times the nulling, which the stated pulse width rounds up to 10 ps.
+# The high pulse's nulling time at tt and 0.15 ns lies 0.04 ps under a step of that rounding
+FINE_CEILING_PS = 5
 # the output must be within this share of VDD of its rail when an edge's window closes. After
 # nulling, only the weak static path holds Y, and the nulling edge couples up to 2 % of VDD onto it
 SETTLED = 0.05
@@ -54,6 +62,11 @@ def delay(name, net_in, in_edge, net_out, out_edge, half):
     return f"meas tran {name} trig v({net_in}) val={half:g} {in_edge}=1 targ v({net_out}) val={half:g} {out_edge}=1"
 
 
+def tran(stop, ceiling_ps=CEILING_PS):
+    """tran line to stop (ngspice's text of a time) with a step ceiling."""
+    return f"tran {min(STEP_PS, ceiling_ps):g}p {stop} 0 {ceiling_ps:g}p"
+
+
 def _ramped(model, title, net, vdd, params=(), loads=()):
     """Head of a deck whose input ramps from level to the other rail after t1, up to .control."""
     return [f"char {model.name} {title}", ".param tr=0.1n", *params, ".param level=0", f".param t1={START_NS}n",
@@ -62,7 +75,7 @@ def _ramped(model, title, net, vdd, params=(), loads=()):
             ".control"]
 
 
-def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
+def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, ceiling_ps=CEILING_PS):
     """One process for an arc: at every (slew, load) point, an input rise and an input fall.
 
     Each edge is a run of its own from the DC state before it, as Liberty assumes; a fall that
@@ -89,7 +102,7 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
                 lines += [
                     f"alterparam level = {0 if in_edge == 'rise' else 1}",
                     "reset",
-                    f"tran {step_ps:g}p {stop:.6g}n",
+                    tran(f"{stop:.6g}n", ceiling_ps),
                     delay(f"d{k}", net_in, in_edge, net_out, out_edge, half),
                     _slew(f"s{k}", net_out, out_edge, low, high),
                     f"meas tran e{k} integ i(vpwr) from={START_NS}n to={stop:.6g}n",
@@ -103,7 +116,7 @@ def arc(model, pin, output, sense, slews_ns, loads_pf, vdd, step_ps=STEP_PS):
     return "\n".join(lines) + "\n", windows
 
 
-def charge(model, pin, slews_ns, vdd, step_ps=STEP_PS):
+def charge(model, pin, slews_ns, vdd, ceiling_ps=CEILING_PS):
     """One process for the charge into an input with no arc: a rise and a fall at every slew,
     each from the DC state before it and over a window that lets the cell settle."""
     net = pin.lower()
@@ -115,7 +128,7 @@ def charge(model, pin, slews_ns, vdd, step_ps=STEP_PS):
         stop = START_NS + window
         lines += ["", f"* slew {slew} ns", f"alterparam tr = {ramp_ns(slew):.6g}n"]
         for edge, level in ((1, 0), (2, 1)):
-            lines += [f"alterparam level = {level}", "reset", f"tran {step_ps:g}p {stop:.6g}n",
+            lines += [f"alterparam level = {level}", "reset", tran(f"{stop:.6g}n", ceiling_ps),
                       f"meas tran q{edge}_{i} integ i(va) from={START_NS}n to={stop:.6g}n",
                       f"echo ts: q{edge} {i} 0 $&q{edge}_{i}"]
     lines += [".endc", ".end"]
@@ -208,7 +221,9 @@ def pulse(model, pin, output, sense, edge, slews_ns, loads_pf, vdd, shortest_ns,
         f"alterparam level = {level}",
     ]
     null_lines = []
+    run = [f"  {tran('$&stop')}"]
     if nulled:
+        run = ["  if count eq 0", f"    {tran('$&stop', FINE_CEILING_PS)}", "  else", f"  {run[0]}", "  end"]
         node, node_edge = nulled
         _, target = _null_target(node, node_edge, vdd)
         null_lines = [
@@ -244,8 +259,7 @@ def pulse(model, pin, output, sense, edge, slews_ns, loads_pf, vdd, shortest_ns,
             "  alterparam width = $&width",
             "  reset",
             f"  let stop = {(START_NS + settle) * 1e-9:.6g} + width + {tr * 1e-9:.6g}",
-            f"  tran {STEP_PS}p $&stop",
-        ] + _late(net_out, "  ") + [
+        ] + run + _late(net_out, "  ") + [
             f"  let full = {full}",
             "  if count eq 0",
             "    let bracket = full",

@@ -7,6 +7,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from timingstrip import spice
@@ -25,13 +26,15 @@ ORDER = {"pulse": 0, "setup": 0, "hold": 0, "width": 0, "arc": 1, "charge": 1, "
 @dataclass(frozen=True)
 class Job:
     """One ngspice process: a cell's arc, leakage, pulse width or constraint at one corner. A
-    constraint's pin is the clock, its output the state and its edge the data's."""
+    constraint's pin is the clock, its output the state and its edge the data's. A sequential
+    cell's job carries the trials that it runs, or the starts of its leakage."""
     cell: str
     kind: str
     corner: str
     pin: str = ""
     output: str = ""
     edge: str = ""
+    trials: tuple = ()
 
     @property
     def name(self):
@@ -142,14 +145,13 @@ def table(found, name, rows, columns, scale=1.0):
 def jobs(models, corners):
     """Every process of a characterisation: one per cell, arc or constraint, and corner."""
     found = []
-    for corner in corners:
-        for model in models:
-            if model.physical:
-                continue
-            if model.sequential:
-                found += sequential.jobs(model, corner, lambda kind, pin, output, edge, name=model.name, at=corner:
-                                         Job(name, kind, at, pin, output, edge))
-                continue
+    for model in models:
+        if model.physical:
+            continue
+        if model.sequential:
+            found += sequential.jobs(model, corners, partial(Job, model.name))
+            continue
+        for corner in corners:
             found.append(Job(model.name, "leakage", corner))
             if model.load:
                 found += [Job(model.name, "charge", corner, pin) for pin in model.inputs]
@@ -162,9 +164,9 @@ def jobs(models, corners):
     return found
 
 
-def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
-    """Run one job's process and return its figures in Liberty's units (ns, pF, pJ, nW); step_ps
-    is the arc's time step."""
+def execute(job, model, corner, folder, netlist, ceiling_ps=decks.CEILING_PS):
+    """Run one job's process and return its figures in Liberty's units (ns, pF, pJ, nW); ceiling_ps
+    is the step ceiling of an arc or a charge."""
     slews, loads = model.slews, model.loads
     vdd = corner.vdd
     if model.sequential:
@@ -172,11 +174,11 @@ def execute(job, model, corner, folder, netlist, step_ps=decks.STEP_PS):
                                   lambda deck: spice.execute(deck, corner, folder, [netlist]))
     if job.kind == "arc":
         arc_sense = sense(model.functions[job.output], job.pin, model.inputs)
-        deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd, step_ps)
+        deck, windows = decks.arc(model, job.pin, job.output, arc_sense, slews, loads, vdd, ceiling_ps)
         found = read(spice.execute(deck, corner, folder, [netlist]), grid(decks.ARC_RESULTS, len(slews), len(loads)))
         return arc_figures(found, arc_sense, slews, loads, vdd, windows)
     if job.kind == "charge":
-        deck, windows = decks.charge(model, job.pin, slews, vdd, step_ps)
+        deck, windows = decks.charge(model, job.pin, slews, vdd, ceiling_ps)
         found = read(spice.execute(deck, corner, folder, [netlist]), grid(("q1", "q2"), len(slews), 1))
         return charge_figures(found, slews, vdd, windows)
     if job.kind == "leakage":
@@ -263,7 +265,7 @@ def characterize(models, corners, out, extracted, workers=None):
         folder = out / job.corner / job.cell / job.name
         if folder.exists():
             shutil.rmtree(folder)
-        corner = spice.CORNERS[job.corner] if job.corner in spice.CORNERS else spice.Corner.parse(job.corner)
+        corner = spice.corner(job.corner)
         netlist = Path(extracted) / f"{job.cell}.spice"
         started = time.time()
         try:

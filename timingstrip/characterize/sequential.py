@@ -2,7 +2,7 @@ import itertools
 from dataclasses import dataclass
 
 from timingstrip.characterize import CharacterizeError
-from timingstrip.characterize.decks import OPTIONS, STEP_PS, nodes, ramp_ns
+from timingstrip.characterize.decks import CEILING_PS, FINE_CEILING_PS, OPTIONS, nodes, ramp_ns, tran
 from timingstrip.characterize.model import evaluate, parse
 
 # time for the operating point's state to settle before the first edge, and before leakage is read
@@ -20,6 +20,12 @@ PUSH_OUT = 0.01
 HOLD_SWING = 0.1
 # output checked from this long after its crossing, for a return across VDD/2
 RETURN_NS = 0.05
+# a search run that meets or misses a criterion by less than this is run again with the fine
+# ceiling, against a reference run with it too, so that each bisection step goes the way it goes
+# at 5 ps. Within 5 ps of the push-out limit, the 20 ps ceiling moved the clock searches' margins
+# by 0.31 ps at most at tt, ss and ss at -40 C, and flipped four steps whose margins were under 0.04 ps
+NEAR_PS = 1.0
+NEAR_V = 0.01
 
 
 @dataclass(frozen=True)
@@ -131,6 +137,25 @@ def arcs(model):
     """Every arc with its trials, as {(pin, output): trials}."""
     return {(pin, output): trials for pin in model.inputs for output in model.outputs
             if (trials := arc_trials(model, pin, output))}
+
+
+def arcs_by_pin(model):
+    """The trials of every arc from each input, as {pin: trials}, those of one start together.
+    An edge from a start moves every output that it moves in the same run, so one process runs
+    each start once and measures all of them."""
+    found = {}
+    for (pin, _), trials in arcs(model).items():
+        found.setdefault(pin, []).extend(trials)
+    order = {start: number for number, start in enumerate(starts(model))}
+    return {pin: tuple(sorted(trials, key=lambda trial: order[trial.start])) for pin, trials in found.items()}
+
+
+def by_start(trials):
+    """Trials by number, grouped by start in the order of their first trial, as [(start, [(number, trial)])]."""
+    found = {}
+    for number, trial in enumerate(trials):
+        found.setdefault(trial.start, []).append((number, trial))
+    return list(found.items())
 
 
 def _watched(model, state):
@@ -258,27 +283,29 @@ def start_values(model, start):
     return found
 
 
-def _levels(model, trial):
-    """alterparam lines that set a trial's start."""
-    return [f"alterparam {name} = {value}" for name, value in start_values(model, trial.start).items()]
+def _levels(model, start):
+    """alterparam lines that set a start."""
+    return [f"alterparam {name} = {value}" for name, value in start_values(model, start).items()]
 
 
-def arc(model, pin, output, trials, slews_ns, loads_pf, vdd, settle_ns, step_ps=STEP_PS):
-    """One process for an arc of a sequential cell: every trial at every (slew, load) point, each
-    from the operating point of its start.
+def arc(model, pin, trials, slews_ns, loads_pf, vdd, settle_ns, ceiling_ps=CEILING_PS):
+    """One process for the arcs from an input of a sequential cell: every start of the trials at
+    every (slew, load) point, each run once from its operating point and measured on every output
+    that the edge moves.
 
-    Results, each named with the trial's number and indexed by slew and load: d (delay), s (slew),
-    e (supply charge over the window), c (input charge), u and y (output at the edge and at the
-    window's end). Also returns each point's window in ns."""
+    Results, indexed by slew and load: d (delay), s (slew), u and y (output at the edge and at the
+    window's end), each named with the trial's number, and e (supply charge over the window) and c
+    (input charge), each named with the start's number. Also returns each point's window in ns."""
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    lines = _circuit(model, f"char {model.name} {pin} to {output}", ((pin, 0),), loads_pf[0], vdd)
+    lines = _circuit(model, f"char {model.name} arcs from {pin}", ((pin, 0),), loads_pf[0], vdd)
     lines.append(".control")
-    net_in, net_out = pin.lower(), output.lower()
+    net_in = pin.lower()
     windows = [[round(ramp_ns(slew) + settle_ns + 4 * load, 3) for load in loads_pf] for slew in slews_ns]
-    for number, trial in enumerate(trials):
-        in_edge = "rise" if dict(trial.start.inputs)[pin] == 0 else "fall"
-        lines += ["", f"* trial {number}: {trial.start.describe()}, {pin} {in_edge}s, {output} {trial.out_edge}s"]
-        lines += _levels(model, trial)
+    for number, (start, measured) in enumerate(by_start(trials)):
+        in_edge = "rise" if dict(start.inputs)[pin] == 0 else "fall"
+        moves = ", ".join(f"{trial.output} {trial.out_edge}s" for _, trial in measured)
+        lines += ["", f"* start {number}: {start.describe()}, {pin} {in_edge}s, {moves}"]
+        lines += _levels(model, start)
         for i, slew in enumerate(slews_ns):
             ramp = ramp_ns(slew)
             tm = LEAD_NS + ramp
@@ -286,24 +313,34 @@ def arc(model, pin, output, trials, slews_ns, loads_pf, vdd, settle_ns, step_ps=
             lines += [f"alterparam tr = {ramp:.6g}n", f"alterparam tm = {tm:.6g}n"]
             for j, load in enumerate(loads_pf):
                 stop = tm + windows[i][j]
+                lines += [f"alterparam cload = {load:.6g}p", "reset", tran(f"{stop:.6g}n", ceiling_ps)]
+                for t, trial in measured:
+                    net_out, k = trial.output.lower(), f"{t}_{i}_{j}"
+                    lines += [
+                        f"meas tran d{k} trig v({net_in}) val={half:g} {in_edge}=1 td={begin:.6g}n "
+                        f"targ v({net_out}) val={half:g} {trial.out_edge}=1 td={begin:.6g}n",
+                        _slew(f"s{k}", net_out, trial.out_edge, low, high, begin),
+                        f"meas tran u{k} find v({net_out}) at={begin:.6g}n",
+                        f"meas tran y{k} find v({net_out}) at={stop - 0.001:.6g}n",
+                    ]
+                    lines += [f"echo ts: {name}{t} {i} {j} $&{name}{k}" for name in TRIAL_RESULTS]
                 k = f"{number}_{i}_{j}"
-                lines += [
-                    f"alterparam cload = {load:.6g}p", "reset",
-                    f"tran {step_ps:g}p {stop:.6g}n",
-                    f"meas tran d{k} trig v({net_in}) val={half:g} {in_edge}=1 td={begin:.6g}n "
-                    f"targ v({net_out}) val={half:g} {trial.out_edge}=1 td={begin:.6g}n",
-                    _slew(f"s{k}", net_out, trial.out_edge, low, high, begin),
-                    f"meas tran e{k} integ i(vpwr) from={begin:.6g}n to={stop:.6g}n",
-                    f"meas tran c{k} integ i(v{net_in}) from={begin:.6g}n to={stop:.6g}n",
-                    f"meas tran u{k} find v({net_out}) at={begin:.6g}n",
-                    f"meas tran y{k} find v({net_out}) at={stop - 0.001:.6g}n",
-                ]
-                lines += [f"echo ts: {name}{number} {i} {j} $&{name}{k}" for name in ARC_RESULTS]
+                lines += [f"meas tran e{k} integ i(vpwr) from={begin:.6g}n to={stop:.6g}n",
+                          f"meas tran c{k} integ i(v{net_in}) from={begin:.6g}n to={stop:.6g}n"]
+                lines += [f"echo ts: {name}{number} {i} {j} $&{name}{k}" for name in START_RESULTS]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 
 
-ARC_RESULTS = "dsecuy"
+TRIAL_RESULTS = "dsuy"
+START_RESULTS = "ec"
+
+
+def arc_results(trials, rows, columns):
+    """Every result that the arc process of these trials prints, as read expects them."""
+    names = [f"{name}{t}" for name in TRIAL_RESULTS for t in range(len(trials))]
+    names += [f"{name}{k}" for name in START_RESULTS for k in range(len(by_start(trials)))]
+    return {(name, i, j) for name in names for i in range(rows) for j in range(columns)}
 
 
 def _slew(name, net, edge, low, high, after):
@@ -316,8 +353,9 @@ def search(model, title, trials, slews_ns, load_pf, vdd, settle_ns, least_ns, mo
            pulse=False):
     """One process for a constraint or a pulse width: at each slew, for each trial, the least x at
     which the trial works, by bisection between least_ns (must fail) and most_ns (must work, and
-    gives the reference delay). A pulse is at least 1.05 ramps wide. Results, each named with the
-    trial's number and indexed by slew: w (the least working x), b (1 where bracketed) and r (the
+    gives the reference delay), in 2**tries steps (see _bisection). A pulse is at least 1.05 ramps
+    wide. Results, each named with the trial's number and indexed by slew: w (the least working x,
+    or an upper end of it that no trial before it exceeds), b (1 where bracketed) and r (the
     reference delay)."""
     events = trials[0].events
     if any(t.events != events for t in trials):
@@ -326,40 +364,66 @@ def search(model, title, trials, slews_ns, load_pf, vdd, settle_ns, least_ns, mo
     lines = _circuit(model, title, events, load_pf, vdd)
     lines += [".control", "* loop state lives in the const plot, where a later let finds and updates it",
               "setplot const"]
-    lines += [f"let {name} = 0" for name in ("x", "lo", "hi", "ref", "works", "bracket", "count", "moved",
-                                              "at_ref", "final", "fine", "swing")]
+    lines += [f"let {name} = 0" for name in ("x", "k", "lo", "hi", "ref", "works", "bracket", "count", "moved",
+                                              "near", "refined", "again", "at_ref", "final", "fine", "swing")]
+    lines += [f"let top_{i} = 0" for i in range(len(slews_ns))]
     for number, trial in enumerate(trials):
         timed_offset = events[trial.timed][1]
         lines += ["", f"* trial {number}: {trial.start.describe()}, {trial.output} "
                       f"{trial.out_edge + 's' if trial.out_edge else 'holds'}"]
-        lines += _levels(model, trial)
+        lines += _levels(model, trial.start)
         for i, slew in enumerate(slews_ns):
             ramp = ramp_ns(slew)
             least = max(least_ns, 1.05 * ramp) if pulse else least_ns
             tm = LEAD_NS + ramp + (0 if pulse else most_ns)
             begin = tm - ramp - (0 if pulse else most_ns)
             stop = tm + most_ns + ramp + settle_ns
-            lines += ["", f"* slew {slew} ns", f"alterparam tr = {ramp:.6g}n", f"alterparam tm = {tm:.6g}n",
-                      f"let lo = {least * 1e-9:.6g}", f"let hi = {most_ns * 1e-9:.6g}", "let count = 0",
-                      "let bracket = 0",
-                      f"while count lt {tries + 2}",
-                      "  if count eq 0", "    let x = hi", "  else", "    if count eq 1", "      let x = lo",
-                      "    else", "      let x = (lo + hi) / 2", "    end", "  end",
-                      "  alterparam x = $&x", "  reset", f"  tran {STEP_PS}p {stop:.6g}n"]
-            lines += _works(trial, timed_offset, half, vdd, tm, begin, stop)
-            lines += ["  if count eq 0", "    let bracket = works", "    let ref = moved", "  else",
-                      "    if count eq 1", "      let bracket = bracket and not works", "    else",
-                      "      if works", "        let hi = x", "      else", "        let lo = x", "      end",
-                      "    end", "  end", "  let count = count + 1", "end",
-                      f"let w{number}_{i} = hi", f"let b{number}_{i} = bracket", f"let r{number}_{i} = ref",
-                      f"echo ts: w{number} {i} 0 $&w{number}_{i}", f"echo ts: b{number} {i} 0 $&b{number}_{i}",
-                      f"echo ts: r{number} {i} 0 $&r{number}_{i}"]
+            lines += ["", f"* slew {slew} ns", f"alterparam tr = {ramp:.6g}n", f"alterparam tm = {tm:.6g}n"]
+            lines += _bisection(number, i, least, most_ns, tries, f"{stop:.6g}n",
+                                _works(trial, timed_offset, half, vdd, tm, begin, stop))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def _bisection(number, row, least_ns, most_ns, tries, stop, works):
+    """Control lines of trial number's search at slew row, a bisection by index k on the grid
+    x = least_ns + k (most_ns - least_ns) / 2**tries, with runs to stop (ngspice's text of a time).
+    The first run, at most_ns, gives the reference delay and must work, and the second, at
+    least_ns, must fail. A bisection only ever lowers its upper end, and only the largest result
+    over the trials counts, so a later trial stops once its upper end is no higher than top_ROW,
+    the largest result of the trials before it. A run that works lines find near a criterion is
+    run again with the fine ceiling, after the reference once. works are the control lines that
+    set works, moved and near after a run."""
+    size = 2 ** tries
+    low, step = least_ns * 1e-9, (most_ns - least_ns) / size * 1e-9
+    refine = tran(stop, FINE_CEILING_PS)
+    lines = ["let lo = 0", f"let hi = {size}", "let count = 0", "let bracket = 0", "let refined = 0",
+             f"while (count lt 2) or ((hi - lo gt 1) and (hi gt top_{row}))",
+             "  if count eq 0", "    let k = hi", "  else", "    if count eq 1", "      let k = lo", "    else",
+             "      let k = floor((lo + hi) / 2)", "    end", "  end",
+             f"  let x = {low!r} + k * {step!r}", "  alterparam x = $&x", "  reset", f"  {tran(stop)}"]
+    lines += works
+    lines += ["  if near", "    if (count gt 0) and (refined eq 0)", "      let again = x",
+              f"      let x = {most_ns * 1e-9!r}", "      alterparam x = $&x", "      reset", f"      {refine}"]
+    lines += ["    " + line for line in works]
+    lines += ["      let bracket = bracket and works", "      let ref = moved", "      let x = again",
+              "      alterparam x = $&x", "      reset", "    end", f"    {refine}"]
+    lines += ["  " + line for line in works]
+    lines += ["    let refined = 1", "  end",
+              "  if count eq 0", "    let bracket = works", "    let ref = moved", "  else",
+              "    if count eq 1", "      let bracket = bracket and not works", "    else",
+              "      if works", "        let hi = k", "      else", "        let lo = k", "      end",
+              "    end", "  end", "  let count = count + 1", "end",
+              f"if hi gt top_{row}", f"  let top_{row} = hi", "end",
+              f"let w{number}_{row} = {low!r} + hi * {step!r}", f"let b{number}_{row} = bracket",
+              f"let r{number}_{row} = ref"]
+    lines += [f"echo ts: {name}{number} {row} 0 $&{name}{number}_{row}" for name in "wbr"]
+    return lines
+
+
 def _works(trial, timed_offset, half, vdd, tm, begin, stop):
-    """Control lines that set works, and moved (the delay of a moving output), for the last run."""
+    """Control lines that set works, moved (the delay of a moving output) and near (1 where the run
+    meets or misses a criterion by less than NEAR_V or NEAR_PS) for the last run."""
     net_out = trial.output.lower()
     end = f"{stop - 0.001:.6g}n"
     lines = [f"  let final = v({net_out})[length(v({net_out})) - 1]", "  let works = 0", "  let moved = 0"]
@@ -367,11 +431,13 @@ def _works(trial, timed_offset, half, vdd, tm, begin, stop):
         return lines + [f"  meas tran swing_lo min v({net_out}) from={begin:.6g}n to={end}",
                         f"  meas tran swing_hi max v({net_out}) from={begin:.6g}n to={end}",
                         "  let swing = swing_hi - swing_lo",
-                        f"  let works = swing lt {HOLD_SWING * vdd:g}"]
+                        f"  let works = swing lt {HOLD_SWING * vdd:g}",
+                        f"  let near = abs(swing - {HOLD_SWING * vdd:g}) lt {NEAR_V:g}"]
     at = {0: f"{tm * 1e-9:.6g}", "x": f"{tm * 1e-9:.6g} + x", "-x": f"{tm * 1e-9:.6g} - x"}[timed_offset]
     rise = trial.out_edge == "rise"
     expected = vdd if rise else 0.0
     return lines + [
+        f"  let near = abs(abs(final - {expected:g}) - {0.1 * vdd:g}) lt {NEAR_V:g}",
         f"  if abs(final - {expected:g}) lt {0.1 * vdd:g}",
         f"    let at_ref = {at}",
         f"    meas tran cross when v({net_out})={half:g} {trial.out_edge}=1 td={begin:.6g}n",
@@ -379,23 +445,25 @@ def _works(trial, timed_offset, half, vdd, tm, begin, stop):
         f"    let fine = cross + {RETURN_NS * 1e-9:g}",
         f"    meas tran back {'min' if rise else 'max'} v({net_out}) from=$&fine to={end}",
         f"    let works = back {'gt' if rise else 'lt'} {half:g}",
+        f"    let near = near or (abs(back - {half:g}) lt {NEAR_V:g})",
         "    if count gt 0",
         f"      let works = works and (moved le ref * {1 + PUSH_OUT:g})",
+        f"      let near = near or (abs(moved - ref * {1 + PUSH_OUT:g}) lt {NEAR_PS * 1e-12:g})",
         "    end",
         "  end"]
 
 
-def leakage(model, vdd):
+def leakage(model, every, vdd):
     """One process for the leakage of every settled start: a short transient from the operating
     point that the state nets are given, which a bare operating point can leave for the other
     state of a latch. Results: l (supply current at the end) and one level per output, indexed by
     the start's number."""
     lines = _circuit(model, f"char {model.name} leakage", (), 0.0, vdd)
     lines.append(".control")
-    for number, start in enumerate(starts(model)):
+    for number, start in enumerate(every):
         lines += ["", f"* {start.describe()}"]
         lines += [f"alterparam {name} = {value}" for name, value in start_values(model, start).items()]
-        lines += ["reset", f"tran 10p {LEAKAGE_NS}n", f"let l{number} = i(vpwr)[length(i(vpwr)) - 1]",
+        lines += ["reset", tran(f"{LEAKAGE_NS}n"), f"let l{number} = i(vpwr)[length(i(vpwr)) - 1]",
                   f"echo ts: l {number} 0 $&l{number}"]
         for output in model.outputs:
             net = output.lower()
@@ -411,48 +479,49 @@ def when(model, start):
     return "&".join(name if values[name] else f"!{name}" for name in list(model.inputs) + list(model.outputs))
 
 
-def jobs(model, corner, job):
-    """Every process of a sequential cell at one corner, made with job(kind, pin, output, edge)."""
-    found = [job("leakage", "", "", "")]
-    found += [job("arc", pin, output, "") for pin, output in arcs(model)]
-    for state, (kind, clock, _) in model.states.items():
+def jobs(model, corners, job):
+    """Every process of a sequential cell at each corner, made with job(kind, corner, pin, output,
+    edge, trials). The trials, or the leakage's starts, are worked out here once for every corner."""
+    work = [("leakage", "", "", "", tuple(starts(model)))]
+    work += [("arc", pin, "", "", trials) for pin, trials in arcs_by_pin(model).items()]
+    for state, (_, clock, _) in model.states.items():
         for constraint in ("setup", "hold"):
-            found += [job(constraint, clock, state, data_edge) for data_edge in ("rise", "fall")]
-    found += [job("width", pin, "", level) for pin, level in pulses(model)]
-    return found
+            for data_edge in ("rise", "fall"):
+                trials = tuple(constraint_trials(model, constraint, state, data_edge))
+                work.append((constraint, clock, state, data_edge, trials))
+    work += [("width", pin, "", level, tuple(trials)) for (pin, level), trials in pulses(model).items()]
+    return [job(kind, corner, pin, output, edge, trials)
+            for corner in corners for kind, pin, output, edge, trials in work]
 
 
 def execute(job, model, corner, folder, netlist, read, launch):
-    """Run one process of a sequential cell and return its figures in Liberty's units (ns, pF,
-    pJ, nW); read parses the output for the results expected, and launch runs a deck."""
-    vdd, slews, loads = corner.vdd, model.slews, model.loads
+    """Run one process of a sequential cell on the job's trials and return its figures in
+    Liberty's units (ns, pF, pJ, nW); read parses the output for the results expected, and launch
+    runs a deck."""
+    vdd, slews, loads, trials = corner.vdd, model.slews, model.loads, job.trials
+    if not trials:
+        raise CharacterizeError(f"{model.name} {job.name}: the job has no trials")
     if job.kind == "leakage":
-        every = starts(model)
         names = ["l"] + [f"o_{o}" for o in model.outputs]
-        found = read(launch(leakage(model, vdd)), {(n, k, 0) for n in names for k in range(len(every))})
-        for k, start in enumerate(every):
+        found = read(launch(leakage(model, trials, vdd)), {(n, k, 0) for n in names for k in range(len(trials))})
+        for k, start in enumerate(trials):
             wanted = outputs(model, *start.levels())
             for output, level in wanted.items():
                 if abs(found[(f"o_{output}", k, 0)] - level * vdd) > 0.1 * vdd:
                     raise CharacterizeError(f"{model.name}: the operating point of {start.describe()} has "
                                             f"{output} at {found[(f'o_{output}', k, 0)]:.3f} V")
-        return {"when": [when(model, s) for s in every],
-                "leakage_nw": [-found[("l", k, 0)] * vdd * 1e9 for k in range(len(every))]}
+        return {"when": [when(model, s) for s in trials],
+                "leakage_nw": [-found[("l", k, 0)] * vdd * 1e9 for k in range(len(trials))]}
     if job.kind == "arc":
-        trials = arcs(model)[(job.pin, job.output)]
-        deck, windows = arc(model, job.pin, job.output, trials, slews, loads, vdd, model.settle_ns)
-        expected = {(f"{name}{t}", i, j) for name in ARC_RESULTS for t in range(len(trials))
-                    for i in range(len(slews)) for j in range(len(loads))}
-        found = read(launch(deck), expected)
+        deck, windows = arc(model, job.pin, trials, slews, loads, vdd, model.settle_ns)
+        found = read(launch(deck), arc_results(trials, len(slews), len(loads)))
         return arc_figures(model, job.pin, trials, found, windows, vdd)
     if job.kind in ("setup", "hold"):
-        trials = constraint_trials(model, job.kind, job.output, job.edge)
         title = f"char {model.name} {job.kind} of {model.states[job.output][2]} {job.edge} on {job.pin}"
         deck = search(model, title, trials, slews, loads[0], vdd, model.settle_ns, OFFSET_LEAST_NS, OFFSET_MOST_NS)
         return {"slews_ns": list(slews), "values_ns": _searched(model, title, trials, slews, read(launch(deck),
                                                                                                   _grid(trials, slews)))}
     if job.kind == "width":
-        trials = pulses(model)[(job.pin, job.edge)]
         title = f"char {model.name} {job.edge} pulse on {job.pin}"
         deck = search(model, title, trials, model.pulse_slews, loads[0], vdd, model.settle_ns, PULSE_LEAST_NS,
                       PULSE_MOST_NS, pulse=True)
@@ -477,39 +546,44 @@ def _searched(model, title, trials, slews, found):
 
 
 def arc_figures(model, pin, trials, found, windows, vdd):
-    """Tables of one arc: for each output edge, the delay of the slowest trial and the largest
-    slew, the supply energy averaged over the trials less the load's share, and the input's
-    charge over its swing."""
+    """Tables of the arcs from one input: for each output and output edge, the delay of the
+    slowest trial and the largest slew, and the supply energy averaged over the trials less the
+    load's share; and the input's charge over its swing, per input edge."""
     rows, columns = len(model.slews), len(model.loads)
-    figures = {}
-    for out_edge in ("rise", "fall"):
-        numbers = [t for t, trial in enumerate(trials) if trial.out_edge == out_edge]
-        if not numbers:
-            raise CharacterizeError(f"{model.name}: no trial of {pin} gives a {out_edge} of {trials[0].output}")
-        for t in numbers:
-            for i in range(rows):
-                for j in range(columns):
-                    start, end = found[(f"u{t}", i, j)], found[(f"y{t}", i, j)]
-                    target = vdd if out_edge == "rise" else 0.0
-                    if abs(end - target) > 0.05 * vdd or abs(start - (vdd - target)) > 0.05 * vdd:
-                        raise CharacterizeError(
-                            f"{model.name} {pin}: from {trials[t].start.describe()} the output goes from {start:.3f} "
-                            f"to {end:.3f} V in the window of {windows[i][j]} ns at slew {model.slews[i]} ns and "
-                            f"load {model.loads[j]} pF")
-        figures[f"cell_{out_edge}"] = [[max(found[(f"d{t}", i, j)] for t in numbers) * 1e9 for j in range(columns)]
-                                       for i in range(rows)]
-        figures[f"{out_edge}_transition"] = [[max(found[(f"s{t}", i, j)] for t in numbers) * 1e9
-                                              for j in range(columns)] for i in range(rows)]
-        figures[f"supply_{out_edge}_pj"] = [[
-            sum(-found[(f"e{t}", i, j)] * vdd * 1e12
-                - (model.loads[j] * vdd * (found[(f"y{t}", i, j)] - found[(f"u{t}", i, j)]) if out_edge == "rise" else 0)
-                for t in numbers) / len(numbers) for j in range(columns)] for i in range(rows)]
+    runs = by_start(trials)
+    start_of = {t: number for number, (_, measured) in enumerate(runs) for t, _ in measured}
+    tables = {}
+    for output in dict.fromkeys(trial.output for trial in trials):
+        figures = tables[output] = {}
+        for out_edge in ("rise", "fall"):
+            numbers = [t for t, trial in enumerate(trials) if trial.output == output and trial.out_edge == out_edge]
+            if not numbers:
+                raise CharacterizeError(f"{model.name}: no trial of {pin} gives a {out_edge} of {output}")
+            for t in numbers:
+                for i in range(rows):
+                    for j in range(columns):
+                        start, end = found[(f"u{t}", i, j)], found[(f"y{t}", i, j)]
+                        target = vdd if out_edge == "rise" else 0.0
+                        if abs(end - target) > 0.05 * vdd or abs(start - (vdd - target)) > 0.05 * vdd:
+                            raise CharacterizeError(
+                                f"{model.name} {pin}: from {trials[t].start.describe()} {output} goes from "
+                                f"{start:.3f} to {end:.3f} V in the window of {windows[i][j]} ns at slew "
+                                f"{model.slews[i]} ns and load {model.loads[j]} pF")
+            figures[f"cell_{out_edge}"] = [[max(found[(f"d{t}", i, j)] for t in numbers) * 1e9
+                                            for j in range(columns)] for i in range(rows)]
+            figures[f"{out_edge}_transition"] = [[max(found[(f"s{t}", i, j)] for t in numbers) * 1e9
+                                                  for j in range(columns)] for i in range(rows)]
+            figures[f"supply_{out_edge}_pj"] = [[
+                sum(-found[(f"e{start_of[t]}", i, j)] * vdd * 1e12
+                    - (model.loads[j] * vdd * (found[(f"y{t}", i, j)] - found[(f"u{t}", i, j)])
+                       if out_edge == "rise" else 0)
+                    for t in numbers) / len(numbers) for j in range(columns)] for i in range(rows)]
+    figures = {"outputs": tables, "window_ns": windows}
     for in_edge in ("rise", "fall"):
-        numbers = [t for t, trial in enumerate(trials) if dict(trial.start.inputs)[pin] == (in_edge == "fall")]
+        numbers = [k for k, (start, _) in enumerate(runs) if dict(start.inputs)[pin] == (in_edge == "fall")]
         sign = -1 if in_edge == "rise" else 1
-        figures[f"input_{in_edge}_pf"] = [[max(sign * found[(f"c{t}", i, j)] for t in numbers) / vdd * 1e12
+        figures[f"input_{in_edge}_pf"] = [[max(sign * found[(f"c{k}", i, j)] for k in numbers) / vdd * 1e12
                                            if numbers else None for j in range(columns)] for i in range(rows)]
-    figures["window_ns"] = windows
     return figures
 
 
@@ -527,19 +601,25 @@ def cell_views(model, found, corner_name):
 
     charges = {pin: {"rise": [], "fall": []} for pin in model.inputs}
     arcs_of = {output: [] for output in model.outputs}
-    for pin, output in arcs(model):
-        figures = result(f"arc_{pin}_{output}")
-        timing_type, sense = arc_kind(model, pin, arcs(model)[(pin, output)])
-        entry = {"related": pin, "type": timing_type, "sense": sense, "slews": list(model.slews),
-                 "loads": list(model.loads)}
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            entry[kind] = figures[kind]
+    for pin, trials in arcs_by_pin(model).items():
+        figures = result(f"arc_{pin}")
         for edge in ("rise", "fall"):
-            entry[f"{edge}_power"] = [[energy - mean_leak * figures["window_ns"][i][j] * 1e-6
-                                       for j, energy in enumerate(row)]
-                                      for i, row in enumerate(figures[f"supply_{edge}_pj"])]
-            charges[pin][edge] += [v for row in figures[f"input_{edge}_pf"] for v in row if v is not None]
-        arcs_of[output].append(entry)
+            charges[pin][edge] = [v for row in figures[f"input_{edge}_pf"] for v in row if v is not None]
+        for output in dict.fromkeys(trial.output for trial in trials):
+            tables = figures["outputs"].get(output)
+            if tables is None:
+                raise CharacterizeError(f"{model.name}: the arcs from {pin} at {corner_name} have no results "
+                                        f"for {output}")
+            timing_type, sense = arc_kind(model, pin, [trial for trial in trials if trial.output == output])
+            entry = {"related": pin, "type": timing_type, "sense": sense, "slews": list(model.slews),
+                     "loads": list(model.loads)}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                entry[kind] = tables[kind]
+            for edge in ("rise", "fall"):
+                entry[f"{edge}_power"] = [[energy - mean_leak * figures["window_ns"][i][j] * 1e-6
+                                           for j, energy in enumerate(row)]
+                                          for i, row in enumerate(tables[f"supply_{edge}_pj"])]
+            arcs_of[output].append(entry)
 
     for pin in model.inputs:
         # a clock's arcs start only on its rising edge, which then stands for both
