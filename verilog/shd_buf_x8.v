@@ -22,7 +22,7 @@ module shd_buf_x8 (A, Y
   buf (Y, A);
   specify
     // smallest slew, 0.25 pF
-    (A => Y) = (0.274, 0.283);
+    (A => Y) = (0.274, 0.284);
   endspecify
 endmodule
 `endcelldefine
