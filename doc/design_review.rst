@@ -34,7 +34,7 @@ First reading
      - Characterisation with one ngspice process per point breaks the CI budget.
      - high
      - One process per cell, arc or constraint and corner, with points stepped by ``alter``.
-     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. The same test adds hdr_rcv_x2, which has no pulse-width constraint, and requires four more processes (leakage and the arc A to Y at each corner), again with all 50 runs of the arc in one. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). The same commit on two cores (``taskset -c 0,1``, ``nproc`` 2) took 251 s for ``make lib`` and 1366 s in all, pytest 705 s and ``signoff run`` 315 s of it, and ended ``SIGNOFF OPEN`` with exit 0 (clean-clone ``.ci/run`` of 2026-12-20).
+     - ``tests/test_characterize.py::test_one_process_per_cell_arc_constraint_and_corner`` counts the processes that the characteriser starts for shd_buf_x8 at both CI corners: eight (leakage, the arc A to Y, and the high and low pulse widths at each corner), with all 50 transient runs of the arc's table in one process. The same test adds hdr_rcv_x2, which has no pulse-width constraint, and requires four more processes (leakage and the arc A to Y at each corner), again with all 50 runs of the arc in one. ``make lib`` took 114 s on 8 cores in the clean-clone ``.ci/run`` of 2026-12-20 on commit 58017ce, which printed every stage's wall time (total 877 s). The same commit on two cores (``taskset -c 0,1``, ``nproc`` 2) took 251 s for ``make lib`` and 1366 s in all, pytest 705 s and ``signoff run`` 315 s of it, and ended ``SIGNOFF OPEN`` with exit 0 (clean-clone ``.ci/run`` of 2026-12-20). edff_x1 runs the arcs from each input in one process, 15 processes at a corner (``tests/test_sequential.py::test_jobs_one_per_input_constraint_and_pulse``), and every transient run has a 20 ps step ceiling. ``python -m timingstrip lib --workers 4`` on commit 32f3d1a (2026-12-21) took 1805 transient runs and 0.97 million accepted timepoints at tt, against 1936 runs and 2.25 million on commit 7be89de.
    * - 5
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), and its 50 % delay changes sign inside the table at both CI corners after extraction (-36 ps falling at 2.5 ns and 2 fF at tt, -64 ps at ss). In the ``signoff run`` of 2026-12-20 on commit 5d566a2, ``arcs`` agrees with those entries within 0.26 ps at tt and 0.58 ps at ss, and with every other delay and slew of the receiver that it checks within 0.2 ps. On the schematic at tt the entry nearest zero is cell_fall at 2.5 ns and 50 fF, -4.068 ps with the 5 ps step against -3.991 ps with 1 ps, inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.179 ns rising and 0.074 ns falling at 10 fF.
+     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), and its 50 % delay changes sign inside the table at both CI corners after extraction (-36 ps falling at 2.5 ns and 2 fF at tt, -64 ps at ss). In the ``signoff run`` of 2026-12-20 on commit 5d566a2, ``arcs`` agrees with those entries within 0.26 ps at tt and 0.58 ps at ss, and with every other delay and slew of the receiver that it checks within 0.2 ps. On the schematic at tt the entry nearest zero is cell_fall at 2.5 ns and 50 fF, -4.166 ps with the 20 ps step ceiling against -3.991 ps with a 1 ps one (pytest on commit 32f3d1a), inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.179 ns rising and 0.074 ns falling at 10 fF.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium

@@ -21,6 +21,8 @@ On a fresh machine, from the project root:
 
 `make lib` runs the characteriser in `timingstrip/characterize/` on the netlists that `signoff extract` writes, with the kit's `sky130.lib.spice` and the solver options that `signoff` uses for its own arc runs. It starts one ngspice process per cell and corner for leakage, one per arc, and one per pulse-width constraint (high and low), and steps the table points and bisections inside each process. The 5 by 5 tables of `shd_buf_x8` span input slews (20 % to 80 %) of 0.01 to 1.5 ns and loads of 5 fF to 0.5 pF, twice the design load. Each edge is simulated from the DC state before it, and internal energy is the supplies' energy in the edge's window, less leakage and less the charge put into the load on a rising output. A failed measure, a missing result, an output that has not reached its rail when its window closes and any unread `ts:` line stop the run.
 
+Every transient run takes the steps that the truncation-error control of those options allows, under a ceiling of 20 ps (`CEILING_PS` in `timingstrip/characterize/decks.py`) that bounds them where nothing moves. A run whose outcome turns on a fraction of a picosecond keeps a 5 ps ceiling (`FINE_CEILING_PS`). These are the run of a pulse-width search that times the nulling, because the stated width rounds that time up to 10 ps, and every run of a setup, hold or pulse-width search that meets or misses one of its criteria by less than 1 ps or 10 mV, which is run again against a reference run with the same ceiling, so that each bisection step goes the way it goes with 5 ps throughout. ngspice's default ceiling without these settings is the smaller of the `tran` step and a fiftieth of the run, 5 ps here (`traninit.c`). Every Liberty figure of `python -m timingstrip lib --workers 4` on commit 32f3d1a (2026-12-21) lies within 0.5 % or 1 ps, whichever is larger, of its value with 5 ps throughout (commit 7be89de) at both CI corners. The largest move is edff_x1's ERR fall transition at ss (1.07 ps, 0.48 %), and no setup, hold or min_pulse_width moved by more than its last printed digit (0.001 ps). The same holds for shd_buf_x8 and edff_x1 at ss and -40 C (`--corners ss_n40C_1v60`), where edff_x1's arcs were compared start by start. The characteriser writes no Liberty of edff_x1 at that corner with either ceiling, because Q and ERR reach only 1.41 to 1.49 V of 1.6 V in the 2.717 ns window at 50 fF.
+
 The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them") and leaves it to the project. The bench `shd_mpw` judges it: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
@@ -31,7 +33,7 @@ A cell that goes on settling after its output edge states that time once, as `SE
 
 ### Sequential cells
 
-A cell with flip-flops or latches states them in its module as `STATES` (`edff_x1`: IQ, a flip-flop on CLK, and IS, a latch open while CLKS is high, both on D), with `STATE_NODES`, the inner net that holds each state. `timingstrip/characterize/sequential.py` works out from these and the output functions which edge moves which output from which settled state, and runs every such start: the inputs take their levels and the state nets are given to the operating point with `.ic`, then the measured edge follows. An arc's delay at each table point is that of its slowest start, its slew the largest and its energy the mean over the starts. Setup, hold and min_pulse_width are bisections (8 steps over 2 ns) for the least offset or width at which the output moves as with a wide margin, at most 1 % later and with no return across VDD/2, and a latch's hold keeps ERR within 10 % of VDD of its level. These are `signoff`'s own criteria as its arcs check reports them ("works ... with no glitch and under 1 % push-out"). The constraint tables are indexed by the clock's slew, with D's slew equal to it, and the pulse widths of CLK and CLKS only at 0.01 and 0.05 ns, because at 0.15 ns the narrowest pulse that the ramps allow already works. Leakage is given for each settled state, by the inputs and the outputs. A CLKS low pulse moves no output, so CLKS has a high pulse width only. One process runs each arc, each setup and hold of each data edge on each clock, each pulse width and the leakage, at each corner: 16 for `edff_x1` at a corner.
+A cell with flip-flops or latches states them in its module as `STATES` (`edff_x1`: IQ, a flip-flop on CLK, and IS, a latch open while CLKS is high, both on D), with `STATE_NODES`, the inner net that holds each state. `timingstrip/characterize/sequential.py` works out from these and the output functions which edge moves which output from which settled state, and runs every such start: the inputs take their levels and the state nets are given to the operating point with `.ic`, then the measured edge follows. An arc's delay at each table point is that of its slowest start, its slew the largest and its energy the mean over the starts. Setup, hold and min_pulse_width are bisections (8 steps over 2 ns) for the least offset or width at which the output moves as with a wide margin, at most 1 % later and with no return across VDD/2, and a latch's hold keeps ERR within 10 % of VDD of its level. These are `signoff`'s own criteria as its arcs check reports them ("works ... with no glitch and under 1 % push-out"). The constraint tables are indexed by the clock's slew, with D's slew equal to it, and the pulse widths of CLK and CLKS only at 0.01 and 0.05 ns, because at 0.15 ns the narrowest pulse that the ramps allow already works. Leakage is given for each settled state, by the inputs and the outputs. A CLKS low pulse moves no output, so CLKS has a high pulse width only. A rising CLK moves Q and ERR from the same starts, so one process runs the arcs from each input, and each start at each table point is simulated once and measured on every output that its edge moves. Only the largest result over the starts is stated, and a bisection only ever lowers its upper end, so a later start's search stops once that end is no higher than the largest result of the starts before it. One process runs the arcs from each input, each setup and hold of each data edge on each clock, each pulse width and the leakage, at each corner: 15 for `edff_x1` at a corner.
 
 The Verilog model of a sequential cell has a register for each state, `always` blocks after the Liberty's `ff` and `latch` groups, the output functions as `assign`, edge-sensitive `specify` paths from the clocks, and `$setuphold` and `$width` checks from the smallest slew, each the larger of its rise and fall tables.
 
