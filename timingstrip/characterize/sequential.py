@@ -391,9 +391,9 @@ def _bisection(number, row, least_ns, most_ns, tries, stop, works):
     The first run, at most_ns, gives the reference delay and must work, and the second, at
     least_ns, must fail. A bisection only ever lowers its upper end, and only the largest result
     over the trials counts, so a later trial stops once its upper end is no higher than top_ROW,
-    the largest result of the trials before it. A run that works lines find near a criterion is
-    run again with the fine ceiling, after the reference once. works are the control lines that
-    set works, moved and near after a run."""
+    the largest result of the trials before it. A run that comes near a criterion is run again
+    with the fine ceiling, after one such run of the reference at this slew. works are the control
+    lines that set works, moved and near after a run."""
     size = 2 ** tries
     low, step = least_ns * 1e-9, (most_ns - least_ns) / size * 1e-9
     refine = tran(stop, FINE_CEILING_PS)
