@@ -247,6 +247,16 @@ def test_output_off_its_rail_fails(monkeypatch, tmp_path):
         run.characterize([shd_model()], [TT.name], tmp_path, tmp_path, workers=1)
 
 
+def test_no_edge_and_point_twice_in_a_deck():
+    from test_sequential import settings_at_each_run
+
+    shd = shd_model()
+    runs = settings_at_each_run(decks.arc(shd, "A", "Y", "positive_unate", shd.slews, shd.loads, 1.8)[0])
+    assert len(runs) == len(set(runs)) == 2 * 5 * 5
+    runs = settings_at_each_run(decks.charge(lineload_model(), "A", (0.05, 0.3, 1.5), 1.8)[0])
+    assert len(runs) == len(set(runs)) == 2 * 3
+
+
 def test_arc_deck_ramps_and_thresholds():
     deck, windows = decks.arc(shd_model(), "A", "Y", "positive_unate", (0.06,), (0.25,), 1.8)
     assert "alterparam tr = 0.1n" in deck

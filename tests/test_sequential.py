@@ -306,6 +306,8 @@ def test_no_start_and_point_twice_in_any_arc_deck(edff):
         deck, _ = sequential.arc(edff, pin, trials, edff.slews, edff.loads, TT.vdd, edff.settle_ns)
         runs = settings_at_each_run(deck)
         assert len(runs) == len(set(runs)) == len(sequential.by_start(trials)) * len(edff.slews) * len(edff.loads)
+    runs = settings_at_each_run(sequential.leakage(edff, job_of(edff, "leakage").trials, TT.vdd))
+    assert len(runs) == len(set(runs)) == 24
 
 
 def test_settings_reader_sees_a_repeated_run():
