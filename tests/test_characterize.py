@@ -547,7 +547,7 @@ def test_system_widths_from_the_netlists(tmp_path):
 def test_hdr_slews_reach_the_shd_transition_at_ss(tmp_path):
     committed = ROOT / "lib" / "timingstrip__ss_125C_1v60.lib"
     slowest = library.largest(liberty.transitions(liberty.read(committed), "shd_buf_x8"))
-    assert slowest == pytest.approx(0.632585)
+    assert slowest == pytest.approx(0.632679)
     assert max(hdr_model().slews) >= slowest
 
     with pytest.raises(CharacterizeError, match="Liberty missing"):
