@@ -65,7 +65,7 @@ study: extract
 # run has just left, such as a fault's run
 WORKERS ?= $(shell nproc)
 test: build
-	$(call timed,pytest,$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup)
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup --durations=15)
 	$(call timed,signoff,signoff run $(CONFIG))
 	$(call timed,pytest after signoff,$(PYTHON) -m pytest -q -m after_signoff)
 
