@@ -132,8 +132,8 @@ def test_compare_clock_to_q_against_the_characteriser(compare_tt, tmp_path):
 
 def test_compare_kit_flop_against_the_kit_liberty(compare_tt):
     """dfxtp_1's clock-to-Q in the bench, on the kit's SPICE without wiring, against the kit's tt
-    Liberty at the same slew and load: faster, since the Liberty holds the wiring, but well within
-    a factor of 2."""
+    Liberty at the same slew and load: faster, as buf_16 is against the kit's Liberty even on its
+    extracted netlist (kitpoint), but well within a factor of 2."""
     library = liberty.read(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / KIT / "lib"
                            / f"{KIT}__tt_025C_1v80.lib")
     cell = liberty.groups(library, "cell", FLOP)[0]
