@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. A reading of the changed plan for the block and the line load found B19 to B23, numbered 19 to 23 in that reading. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
+The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. A reading of the changed plan for the block and the line load found B19 to B23, numbered 19 to 23 in that reading. The repair of CI's cost took up findings 24 and 27 of the plan's review, under their own numbers. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
 
 First reading
 -------------
@@ -242,3 +242,153 @@ These cases were found by reading the plan, and none was simulated when they wer
      - W < Th does not keep ERR valid before the next CLK edge, so an error can be lost.
      - W plus ERR settling and the reader's setup must be below the CLK low time, stated in the datasheet and checked in the block's SDC.
      - ``doc/datasheet.rst`` states the rule and gives its margin for ``edff_detect`` from the Liberty: 1.707 ns at tt and 0.846 ns at ss, with edff_x1 itself as the reader. The block's SDC does not exist yet, and ``review:edff_window_low_time`` in ``signoff/pending`` keeps that part open.
+
+CI cost
+-------
+
+A clean-clone ``.ci/run`` of commit 7be89de with an empty HOME took 39 min 6 s and 189 CPU-minutes on 8 cores, and 110 min 15 s and 206 CPU-minutes on 2 cores (``taskset -c 0,1``), before the routed block. The plan's budget with the block is under 160 CPU-minutes and 30 minutes of wall time on 8 cores, and this repair was to bring CI to at most 25 minutes and 130 CPU-minutes on 8 cores before the block, with every check, corner, temperature, fault, row and test kept. Findings 24 and 27 of the plan's review belong to it. Findings 25, 26 and 28 belong to the corner Liberty, the block's capture bench and ``make corners``, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - 24
+     - The signoff share cannot hold the benches ``chain`` and ``ring`` and their block copies: the two took 62 CPU-minutes at six points each. A coarser fixed step alone moved stage delays by up to 9 %.
+     - high
+     - One thread for each ngspice run that signoff starts (``[spice] init``), because ngspice's OpenMP default of two threads doubled the CPU time of ``shd_stage`` (18.2 s against 9.4 s, with the same figures to six digits) with no gain in wall time. The chain lets the truncation error set its step, with ``chgtol=1e-16``, ``trtol=2`` and a 1 ns ceiling, and both decks use KLU and save only the vectors that the post script reads. The ring keeps its 20 ps ceiling and adds device bypass. The characteriser's runs take a 20 ps ceiling in place of a fixed 5 ps one, with 5 ps kept where a result turns on a fraction of a picosecond.
+     - The figures of both settings are in the tables below. In the clean-clone run of 66de2c3 on 8 cores the six ``chain`` runs took 1127 s and the six ``ring`` runs 444 s together, against 2667 s and 1139 s in the clean-clone run of 15bb0c5 (one thread, old decks, with a characterisation beside it on the same machine). The block benches are not built yet.
+   * - 27
+     - ``make test`` ran pytest before the build that pytest reads, and pytest's session fixture drew every cell again.
+     - medium
+     - ``make test`` builds first (``make build``: GDS, LEF, extraction, Liberty and Verilog), then runs pytest in one worker a core (pytest-xdist, ``--dist loadgroup``, each costly module fixture in one group), then ``signoff run``, then the tests marked ``after_signoff``. A test that needs a drawn cell reads it from ``build/`` and fails with the name of the missing file (``tests/test_rails.py::test_missing_drawn_cell_names_its_file``).
+     - The clean-clone run of 66de2c3 on 8 cores: 637 tests passed and the 2 listed misses are xfailed, in 127 s of wall time, and every cell was drawn once outside its fault builds.
+
+Stages
+~~~~~~
+
+Each stage prints its wall time and the CPU time (user and system) of the processes it waited for, read from the recipe shell's ``cutime`` and ``cstime``. The runs below are clean clones with an empty HOME on this machine, which has 8 cores. The shares are the plan's, in CPU-minutes; the block's two shares (12 and 20) are not spent, because the block is not built yet.
+
+.. list-table:: Clean-clone ``.ci/run`` of 66de2c3 on 8 cores (2026-12-21)
+   :header-rows: 1
+
+   * - stage
+     - wall (s)
+     - CPU (s)
+     - CPU-minutes
+     - share
+   * - apt and set-up
+     - 20
+     - 18
+     - 0.3
+     -
+   * - GDS, LEF and extraction
+     - 59
+     - 97
+     - 1.6
+     - 4
+   * - characterisation
+     - 221
+     - 1644
+     - 27.4
+     - 30
+   * - pytest
+     - 127
+     - 719
+     - 12.0
+     - 10
+   * - ``signoff run``
+     - 406
+     - 2688
+     - 44.8
+     - 84
+   * - pytest after signoff
+     - 5
+     - 6
+     - 0.1
+     -
+   * - total
+     - 838
+     - 5177
+     - 86.3
+     - 130 for this repair
+
+Of the ``signoff run``, the six ``chain`` runs and six ``ring`` runs took 1571 s together by their run folders' times, 26.2 CPU-minutes against their share of 55, and the rest 18.6 against 29. pytest is past its share of 10 CPU-minutes and stands in ``signoff/pending`` as ``budget:pytest``. A serial run of the same suite took 734 CPU-seconds, so the workers add almost nothing; the benches that the suites run on the schematics (``test_shd_benches.py``, ``test_hdr_benches.py``, ``test_edff_benches.py``) take 439 of them, with their own 2 ps step ceilings, which this repair did not change.
+
+.. list-table:: Clean-clone ``.ci/run`` of cc3ffe0 restricted to 2 cores (``taskset -c 0,1``, 2026-12-21)
+   :header-rows: 1
+
+   * - stage
+     - wall (s)
+     - CPU (s)
+     - CPU-minutes
+   * - apt and set-up
+     - 19
+     - 17
+     - 0.3
+   * - GDS, LEF and extraction
+     - 66
+     - 83
+     - 1.4
+   * - characterisation
+     - 924
+     - 1828
+     - 30.5
+   * - pytest
+     - 407
+     - 804
+     - 13.4
+   * - ``signoff run``
+     - 1305
+     - 2547
+     - 42.5
+   * - pytest after signoff
+     - 5
+     - 5
+     - 0.1
+   * - total
+     - 2726
+     - 5289
+     - 88.2
+
+The run on 2 cores was green in 45 min 26 s, within the specification's 60 minutes, so it has no ``budget:`` row. cc3ffe0 differs from 66de2c3 only in a test's docstring. On 2 cores the same work takes a little more CPU (characterisation 30.5 against 27.4 CPU-minutes, pytest 13.4 against 12.0), and the wall time is close to the CPU time over two. Characterisation is past its share of 30 on 2 cores, and stands in ``signoff/pending`` as ``budget:characterisation``.
+
+Drawing
+~~~~~~~
+
+``make gds`` prints each cell's drawing and routing CPU time. The router keeps its searches and their order of ties and computes each step's price once per net, so that every cell and each cell of the four fault patches is drawn with the same shapes on every layer and the same texts as on commit 125d0c0 (klayout.db, layer by layer and ``LayoutDiff``, 2026-12-21). edff_x1's routing fell from 157 s to 57 to 64 s of CPU in that comparison, and the stage took 90 CPU-seconds in the run of 66de2c3.
+
+Solver steps of ``chain`` and ``ring``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure that the two benches print was compared under the old and the new settings, at tt_027C_1v80 and 27 C and at ss_125C_1v60 and -40 C, with ``signoff sim`` on 2026-12-21 (old decks on 7be89de, new ``chain`` on 78cf2ca, new ``ring`` on the tree of 96f0ce2). The bound is 0.5 % or 1 ps, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and point
+     - steps, old and new
+     - largest change
+   * - ``chain``, tt, 27 C
+     - 7269; 3705 and 1541 rejected
+     - 2.47 ps (0.11 %) of ``shd_whole_rise_ns``; 0.64 % (0.23 ps) of ``shd_input_slew_fall_ns``
+   * - ``chain``, ss, -40 C
+     - 7269; 4216 and 1739 rejected
+     - 1.34 ps (0.03 %) of ``shd_whole_rise_ns``; 0.27 %
+   * - ``ring``, tt, 27 C
+     - 1715; 1715
+     - 0.24 ps (0.03 %) of ``null_margin_ns``
+   * - ``ring``, ss, -40 C
+     - 1715; 1715
+     - 1.2 ps (0.014 %) of ``period_ns``; 0.11 % (0.21 ps) of ``nand_fall_ns``
+
+At tt and 27 C, one thread each and each run on a core of its own at the same time (``signoff sim``, 2026-12-21, old decks on 7be89de with the one-thread setting added), the chain took 306 CPU-seconds with the old settings and 190 with the new, and the ring 136 and 76. Most of the chain's gain comes from KLU and the saved vectors: those two alone, with the 10 ps ceiling, ran in 72 % of the old time in a paired run with ngspice's default two threads. The spreads (``*_spread_*_pct``) moved by at most 0.66 ps of whole delay. ``line_mismatch_ff`` is the difference of two lines of about 249 fF, and moved by 0.0021 fF (0.69 % of itself) at tt and 0.0017 fF (0.11 %) at ss; it is judged against 0.5 % of the lines it is taken from, because a difference of 0.3 fF has no 0.5 % that any step setting holds (a 5 ps ceiling moved it by 0.51 %). A 50 ps ceiling moved stage delays by up to 4.7 %, letting the truncation error alone set the step with ngspice's default tolerances moved the whole delays by 124 to 156 ps, and a converged ring (the truncation error setting its step) took 2 to 2.7 times the CPU. The ring's 20 ps ceiling gives a period 0.41 % longer at tt and 27 C than a 5 ps one, as before.
+
+Solver steps of the characteriser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without a ceiling, ngspice takes the smaller of the ``tran`` step and a fiftieth of the run, so every characterisation run had a 5 ps ceiling through its whole settling time. The runs now take a 20 ps ceiling (``decks.CEILING_PS``), and keep 5 ps for the run that times the SHD's nulling and for every search run that meets or misses a criterion by less than 1 ps or 10 mV, which is run again against a reference with the same ceiling. edff_x1's arcs from CLK to Q and to ERR ran the same starts in two processes and now run once, from each input, and a later start's bisection stops once it can no longer raise the largest result. In ``python -m timingstrip lib --workers 4`` on 32f3d1a (2026-12-21) against 7be89de, every Liberty figure of every cell lies within 0.5 % or 1 ps at both CI corners, and for shd_buf_x8 and edff_x1 also at ss and -40 C (``ss_n40C_1v60``, edff_x1 compared start by start). The largest move is edff_x1's ERR fall transition from CLK at ss (0.222589 to 0.223661 ns, 1.07 ps and 0.48 %), and no setup, hold or pulse width moved past its last printed digit. Accepted timepoints fell from 2.25 to 0.97 million at tt and from 2.18 to 0.93 million at ss, and the stage took 1644 CPU-seconds in the run of 66de2c3 against 2393 in that of 15bb0c5. edff_x1 cannot be characterised at ss and -40 C with either setting, because Q and ERR reach only 1.41 to 1.49 V of 1.6 V within the 2.717 ns window at 50 fF (``SETTLE_NS`` of 2.5 ns); this belongs to ``make corners``, which is not built yet.

@@ -63,7 +63,8 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 |---|---|
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), LEF, abutment beside kit cells, extraction, benches, specification rows and the planted faults of `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed has a row in `signoff/pending`, and is not a sign-off |
 | KLayout 0.30 (`klayout` on PATH and the `klayout` Python package) | drawing, and the project's own deck `rules/sky130_extra.drc` for the rules that the kit's deck lacks |
-| ngspice 45 | device checks, benches and the characteriser |
+| ngspice 45 | device checks, benches and the characteriser, one thread each (`.options num_threads=1` in the project's decks, `[spice] init` for the runs that `signoff` starts) |
+| pytest and pytest-xdist, from PyPI into `.venv` | the test suites, one worker a core |
 | Magic and Netgen | run by `signoff` |
 | the sky130A kit under `$PDK_ROOT` | models, the kit's DRC deck, technology LEF and the kit cells used beside the library's own |
 
@@ -87,8 +88,8 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 |---|---|
 | `tests/test_rule_table.py` | each layout entry of the rule table against its deck: a shape 0.005 um under the value must be flagged and one at the value must not, each deck run once, and a copy of the table with lowered values must fail |
 | `tests/test_rules_loader.py` | the loader refuses unknown keys, a missing file and garbled values |
-| `tests/test_devices.py` | one `.op` of every device size in `cells/*.spice` at tt, ss and ff, and sizes that must fail |
-| `tests/test_rails.py` | VGND on both outer met1 rails and VPWR on the middle one, in every built GDS and every LEF |
+| `tests/test_devices.py` | one `.op` of every device size in `cells/*.spice` at tt, ss and ff, all sizes of a corner in one ngspice process with an ammeter each, and sizes that must fail; where a corner's process fails, each size runs alone, and a good and a refused size run together must give the good one's current and the refused one's error |
+| `tests/test_rails.py` | VGND on both outer met1 rails and VPWR on the middle one, in every built GDS and every LEF; a drawn cell missing from `build/` fails with the name of its file |
 | `tests/test_own_deck.py` | the project's deck finds nothing in any built cell and flags a cell with its nsdm pulled in |
 | `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
 | `tests/test_lineload.py` | the `lineload` bench on the schematic at tt: the capacitance at 10 % of VDD against the pfets' gate area (a cell with one pfet left out must fall outside), the charge on the SHD's edges against the slow charge, and a bench without the cell, which must fail |
