@@ -386,7 +386,7 @@ Each figure that the two benches print was compared under the old and the new se
      - 1715; 1715
      - 1.2 ps (0.014 %) of ``period_ns``; 0.11 % (0.21 ps) of ``nand_fall_ns``
 
-At tt and 27 C, one thread each and each run on a core of its own at the same time (``signoff sim``, 2026-12-21, old decks on 7be89de with the one-thread setting added), the chain took 306 CPU-seconds with the old settings and 190 with the new, and the ring 136 and 76. Most of the chain's gain comes from KLU and the saved vectors: those two alone, with the 10 ps ceiling, ran in 72 % of the old time in a paired run with ngspice's default two threads. The spreads (``*_spread_*_pct``) moved by at most 0.66 ps of whole delay. ``line_mismatch_ff`` is the difference of two lines of about 249 fF, and moved by 0.0021 fF (0.69 % of itself) at tt and 0.0017 fF (0.11 %) at ss; it is judged against 0.5 % of the lines it is taken from, because a difference of 0.3 fF has no 0.5 % that any step setting holds (a 5 ps ceiling moved it by 0.51 %). A 50 ps ceiling moved stage delays by up to 4.7 %, letting the truncation error alone set the step with ngspice's default tolerances moved the whole delays by 124 to 156 ps, and a converged ring (the truncation error setting its step) took 2 to 2.7 times the CPU. The ring's 20 ps ceiling gives a period 0.41 % longer at tt and 27 C than a 5 ps one, as before.
+At tt and 27 C, one thread each and each run on a core of its own at the same time (``signoff sim``, 2026-12-21, old decks on 7be89de with the one-thread setting added), the chain took 306 CPU-seconds with the old settings and 190 with the new, and the ring 136 and 76. Most of the chain's gain comes from KLU and the saved vectors: those two alone, with the 10 ps ceiling, ran in 72 % of the old time in a paired run with ngspice's default two threads. The spreads (``*_spread_*_pct``) moved by at most 0.66 ps of whole delay. ``line_mismatch_ff`` is the difference of two lines of about 249 fF, and moved by 0.0021 fF (0.69 % of itself) at tt and 0.0017 fF (0.11 %) at ss; it is judged against 0.5 % of the lines it is taken from, because a difference of 0.3 fF has no 0.5 % that any step setting holds (a 5 ps ceiling moved it by 0.51 %). At all six points of the two benches, the ``signoff run`` of 7be89de on 2026-12-21 and the clean-clone run of 66de2c3 agree within the same bound in every figure, with the same two readings: the spreads in percent moved by at most 0.79 ps of whole delay, and ``line_mismatch_ff`` by at most 0.0036 fF (0.52 to 0.69 % of itself at tt). The largest move of a time is 2.62 ps (0.11 %) of ``shd_whole_rise_ns`` at tt and -40 C. A 50 ps ceiling moved stage delays by up to 4.7 %, letting the truncation error alone set the step with ngspice's default tolerances moved the whole delays by 124 to 156 ps, and a converged ring (the truncation error setting its step) took 2 to 2.7 times the CPU. The ring's 20 ps ceiling gives a period 0.41 % longer at tt and 27 C than a 5 ps one, as before.
 
 Solver steps of the characteriser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
