@@ -522,6 +522,17 @@ class Router:
             heapq.heappush(queue, (_Estimate(guess[state >> 2]), best[state], count, state))
             count += 1
         pop, push = heapq.heappop, heapq.heappush
+
+        def reach(following, total, state, estimate, count):
+            # called only where total improves on the state's best, so the hot loop keeps its test inline
+            best[following] = total
+            limit[following] = total - 1e-12
+            parent[following] = state
+            count += 1
+            key = total + estimate if type(total) is float else _Single(np.float32(total) + estimate)
+            push(queue, (key, total, count, following))
+            return count
+
         while queue:
             _, cost, _, state = pop(queue)
             if best[state] < cost - 1e-12:
@@ -547,27 +558,13 @@ class Router:
                 total = cost + step
                 following = (node + delta) << 2 | name
                 if total < limit[following]:
-                    best[following] = total
-                    limit[following] = total - 1e-12
-                    parent[following] = state
-                    count += 1
-                    if type(total) is float:
-                        push(queue, (total + guess[node + delta], total, count, following))
-                    else:
-                        push(queue, (_Single(np.float32(total) + guess[node + delta]), total, count, following))
+                    count = reach(following, total, state, guess[node + delta], count)
             for free, prices, offset in changes[node]:
                 if free[node]:
                     total = cost + prices[node] if plain else cost + _Single(prices[node])
                     following = (node + offset) << 2
                     if total < limit[following]:
-                        best[following] = total
-                        limit[following] = total - 1e-12
-                        parent[following] = state
-                        count += 1
-                        if type(total) is float:
-                            push(queue, (total + guess[node + offset], total, count, following))
-                        else:
-                            push(queue, (_Single(np.float32(total) + guess[node + offset]), total, count, following))
+                        count = reach(following, total, state, guess[node + offset], count)
         return None
 
     def _inside(self, own, layer, xs, ys, i, j, ni, nj):

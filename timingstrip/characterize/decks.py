@@ -14,7 +14,7 @@ CEILING_PS = 20
 # a run whose outcome turns on a fraction of a picosecond keeps 5 ps: a search run near one of its
 # criteria, and the run that times the nulling, which the stated pulse width rounds up to 10 ps.
 # The high pulse's nulling time at tt and 0.15 ns lies 0.04 ps under a step of that rounding
-FINE_CEILING_PS = 5
+FINE_CEILING_PS = STEP_PS
 # the output must be within this share of VDD of its rail when an edge's window closes. After
 # nulling, only the weak static path holds Y, and the nulling edge couples up to 2 % of VDD onto it
 SETTLED = 0.05

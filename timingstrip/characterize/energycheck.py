@@ -56,8 +56,8 @@ def main(argv=None):
     # the first slew and load of the tables, each edge given LONG_SETTLE_NS
     long = dataclasses.replace(found, settle_ns=LONG_SETTLE_NS, slews=found.slews[:1], loads=found.loads[:1])
     arc_sense = model.sense(found.functions[output], pin, found.inputs)
-    # a 5 ps ceiling through the whole run, so that the check does not share the characteriser's steps
-    deck, windows = decks.arc(long, pin, output, arc_sense, long.slews, long.loads, vdd, decks.STEP_PS)
+    # the fine ceiling through the whole run, so that the check does not share the characteriser's steps
+    deck, windows = decks.arc(long, pin, output, arc_sense, long.slews, long.loads, vdd, decks.FINE_CEILING_PS)
     title, body = deck.split("\n", 1)
     output_text = run.launch_in_signoff(title, body, header, netlist, folder / "energy")
     figures = run.arc_figures(run.read(output_text, run.grid(decks.ARC_RESULTS, 1, 1)), arc_sense, long.slews,
