@@ -14,15 +14,18 @@ WORKERS = 4
 TABLE = rules.load()
 
 
-def used_sizes():
-    sizes = set()
+CASES = ROOT / "tests" / "cases" / "devices"
+
+
+def schematics():
+    found = {}
     for path in sorted((ROOT / "cells").glob("*.spice")):
-        for cell in netlist.parse(path.read_text(), path.name).values():
-            sizes.update((mos.device, mos.w, mos.l) for mos in cell.mos)
-    return sorted(sizes)
+        found.update(netlist.parse(path.read_text(), path.name))
+    return found
 
 
-USED = used_sizes()
+SCHEMATICS = schematics()
+USED = sorted({(mos.device, mos.w, mos.l) for cell in SCHEMATICS.values() for mos in cell.mos})
 LONG = sorted((name, w, l) for name, device in TABLE.devices.items() for w, l in device.long)
 REFUSED = [("nfet_01v8", 0.36, 0.15, "tt"), ("nfet_01v8", 0.36, 0.15, "ss"), ("nfet_01v8", 0.36, 0.15, "ff"),
            ("pfet_01v8_hvt", 0.42, 0.5, "ss")]
@@ -130,3 +133,21 @@ def test_a_stopped_run_names_its_size(tmp_path):
     found = currents([good, bad], spice.CORNERS["ss_125C_1v60"], tmp_path)
     assert isinstance(found[good], float) and found[good] > 0
     assert isinstance(found[bad], spice.SpiceError)
+
+
+@pytest.mark.parametrize("cell", sorted(SCHEMATICS))
+def test_cell_uses_devices_allowed_in_it(cell):
+    assert TABLE.misplaced(cell, SCHEMATICS[cell].mos) == []
+
+
+def test_standard_pfet_only_in_the_driver():
+    cases = netlist.parse((CASES / "standard_pfet.spice").read_text(), "standard_pfet.spice")
+    assert TABLE.misplaced("inv_std", cases["inv_std"].mos) == ["xp (pfet_01v8)"]
+    assert TABLE.misplaced("shd_buf_x8", cases["inv_std"].mos) == []
+    assert TABLE.misplaced("inv_hvt", cases["inv_hvt"].mos) == []
+
+
+def test_device_outside_the_table_is_refused():
+    cases = netlist.parse((CASES / "standard_pfet.spice").read_text(), "standard_pfet.spice")
+    with pytest.raises(rules.RuleError, match="no device 'pfet_g5v0d10v5'"):
+        TABLE.misplaced("inv_thick", cases["inv_thick"].mos)

@@ -30,6 +30,8 @@ def test_real_table_loads():
     assert table.rules["difftap.8"].context == ("psdm",)
     assert table.device("nfet_01v8").long == ((0.42, 0.3), (0.42, 1.0), (0.65, 0.7), (0.65, 1.93))
     assert table.device("pfet_01v8_hvt").long == ((1.0, 1.0), (0.7, 1.0), (0.42, 1.0), (1.0, 0.7), (0.89, 1.93))
+    assert table.device("pfet_01v8").cells == ("shd_buf_x8",)
+    assert table.device("pfet_01v8_hvt").cells == ()
     assert all(rule.deck in rules.DECKS and rule.kind in rules.KINDS for rule in table.rules.values())
 
 
@@ -59,6 +61,13 @@ def test_missing_file_raises(tmp_path):
 ], ids=["string", "boolean", "negative", "device string", "bad line", "off grid above", "off grid below"])
 def test_garbled_value_raises(tmp_path, text, message):
     with pytest.raises(rules.RuleError, match=re.escape(message)):
+        rules.load(_copy(tmp_path, text))
+
+
+@pytest.mark.parametrize("cells", ['"shd_buf_x8"', "[]", "[1]", '[""]'], ids=["string", "empty", "number", "blank"])
+def test_garbled_device_cells_raise(tmp_path, cells):
+    text = _in_block("[device.pfet_01v8]", 'cells = ["shd_buf_x8"]', f"cells = {cells}")
+    with pytest.raises(rules.RuleError, match=r"device\.pfet_01v8\.cells: .* is not a list of cell names"):
         rules.load(_copy(tmp_path, text))
 
 

@@ -7,7 +7,7 @@ TABLE = Path(__file__).with_name("sky130.toml")
 KINDS = {"width", "spacing", "enclosure", "enclosure_one_side", "extension", "area"}
 DECKS = {"kit", "own"}
 RULE_KEYS = {"layer", "other", "context", "kind", "value", "deck"}
-DEVICE_KEYS = {"model", "w_min", "l_min", "long"}
+DEVICE_KEYS = {"model", "w_min", "l_min", "long", "cells"}
 SECTIONS = {"grid", "layer", "template", "rule", "device"}
 TEMPLATE_KEYS = {
     "site", "site_width", "height", "rail_width", "li1_rail_width", "well_bottom", "well_top",
@@ -40,6 +40,10 @@ class Device:
     w_min: float
     l_min: float
     long: tuple[tuple[float, float], ...] = ()
+    cells: tuple[str, ...] = ()
+
+    def allows_cell(self, cell):
+        return not self.cells or cell in self.cells
 
     def allows(self, w, l):
         if w < self.w_min - 1e-9 or l < self.l_min - 1e-9:
@@ -80,6 +84,10 @@ class Rules:
             return self.devices[name]
         except KeyError:
             raise RuleError(f"no device {name!r} in the table") from None
+
+    def misplaced(self, cell, mos):
+        """Devices of a cell that the table keeps to other cells, as 'name (device)'."""
+        return [f"{m.name} ({m.device})" for m in mos if not self.device(m.device).allows_cell(cell)]
 
 
 def _number(where, value):
@@ -169,6 +177,9 @@ def load(path=TABLE):
             if not isinstance(pair, list) or len(pair) != 2:
                 raise RuleError(f"{where}.long: {pair!r} is not [w, l]")
             pairs.append((_number(f"{where}.long", pair[0]), _number(f"{where}.long", pair[1])))
+        cells = entry.get("cells", [])
+        if not isinstance(cells, list) or ("cells" in entry and not cells) or not all(isinstance(c, str) and c for c in cells):
+            raise RuleError(f"{where}.cells: {cells!r} is not a list of cell names")
         table.devices[name] = Device(name, str(entry["model"]), _number(f"{where}.w_min", entry["w_min"]),
-                                     _number(f"{where}.l_min", entry["l_min"]), tuple(pairs))
+                                     _number(f"{where}.l_min", entry["l_min"]), tuple(pairs), tuple(cells))
     return table
