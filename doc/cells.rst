@@ -54,7 +54,7 @@ A non-inverting split-path buffer after Secareanu and Friedman, "Low Power Digit
 hdr_rcv_x2
 ----------
 
-A non-inverting receiver for slow edges after section II of the same reference, 23 sites wide (57.6 um2). Y rises when A passes VM+ upward and falls when A passes VM- downward, with VM+ below VM-, so it switches early on both edges. An arming latch set and reset from the outputs of the input stages QU and QD selects the threshold, and one OAI21 steering gate drives Y, two inversions after A. The latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, so Y changes exactly once on a slow ramp. ``doc/hdr_rcv_x2.rst`` gives the circuit, the sizing, the thresholds per corner and temperature, the comparison with kit buf_2 on slow edges and the system against the tapered chain. After extraction the cell meets every ``hdr_dc`` row at both CI corners and -40, 27 and 125 C (least hysteresis 0.172 V at ss and -40 C) and its slow-edge rows, and the system rows miss (1.90 rising and 1.53 falling at tt), listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 5d566a2). A is a 27 fF load.
+A non-inverting receiver for slow edges after section II of the same reference, 23 sites wide (57.6 um2). Y rises when A passes VM+ upward and falls when A passes VM- downward, with VM+ below VM-, so it switches early on both edges. An arming latch set and reset from the outputs of the input stages QU and QD selects the threshold, and one OAI21 steering gate drives Y, two inversions after A. The latch sets above the level at which the steering gate reads A as above VM-, and resets below the level at which it reads A as below VM+, so Y changes exactly once on a slow ramp. Every pfet of the cell is a pfet_01v8_hvt. ``doc/hdr_rcv_x2.rst`` gives the circuit, the sizing, the thresholds per corner and temperature, the comparison with kit buf_2 on slow edges and the system against the tapered chain. After extraction the cell meets every ``hdr_dc`` row at both CI corners and -40, 27 and 125 C (least hysteresis 0.107 V at ss and -40 C, where VM- is 0.455 of VDD) and its slow-edge rows, and the system rows miss (1.92 rising and 1.57 falling at tt), listed in ``signoff/pending`` (``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt). A is a 27 fF load.
 
 edff_x1
 -------

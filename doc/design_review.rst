@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, and a later reading of the sign-off configuration found 22. A reading of the changed plan for the block and the line load found B19 to B23, numbered 19 to 23 in that reading. The repair of CI's cost took up findings 24 and 27 of the plan's review, under their own numbers. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
+The plan of the library was read several times before it was built. The first reading found the thirteen faults and the block traps below, and the plan was changed for each. A second turn on the SHD's final stage found five more (14 to 18), a second reading of the plan found the cases S1 to S5, the first runs on the extracted shd_buf_x8 found 19 to 21, a later reading of the sign-off configuration found 22, and a check of the devices against the specification found 23. A reading of the changed plan for the block and the line load found B19 to B23, numbered 19 to 23 in that reading. The repair of CI's cost took up findings 24 and 27 of the plan's review, under their own numbers. Each row names the test or run that covers the finding. A row whose part is not built yet says so, and the part has a row in ``signoff/pending``.
 
 First reading
 -------------
@@ -39,12 +39,12 @@ First reading
      - Hysteresis is smallest at ss and -40 C, a corner that CI does not run.
      - high
      - ``hdr_dc`` runs at -40, 27 and 125 C in CI, and VM- is stated per corner.
-     - ``hdr_dc`` on the extracted hdr_rcv_x2 at both CI corners and all three temperatures, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: the hysteresis is least at ss and -40 C (0.172 V against the limit of 0.10 V), where VM- is 0.492 of VDD, below VDD/2, and VM+ is 0.384 of VDD. QD's pull-up is a pfet_01v8. The rows ``hdr_vm_rise``, ``hdr_hysteresis``, ``hdr_vm_fall``, ``hdr_qu_point`` and ``hdr_qd_point`` are met at all six points, and ``doc/hdr_rcv_x2.rst`` gives VM+, VM- and the hysteresis per corner and temperature.
+     - ``hdr_dc`` on the extracted hdr_rcv_x2 at both CI corners and all three temperatures, in the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt: the hysteresis is least at ss and -40 C (0.107 V against the limit of 0.10 V), where VM- is 0.455 of VDD, below VDD/2, and VM+ is 0.388 of VDD. QD is a stack of three nfets against ten fingers of hvt pfet. The rows ``hdr_vm_rise``, ``hdr_hysteresis``, ``hdr_vm_fall``, ``hdr_qu_point`` and ``hdr_qd_point`` are met at all six points, and ``doc/hdr_rcv_x2.rst`` gives VM+, VM- and the hysteresis per corner and temperature.
    * - 6
      - The HDR sizing swap moves only one threshold.
      - medium
      - One complementary steering gate, so that pull-up and pull-down never conduct together.
-     - The steering gate is one OAI21, Y = NOT(qd AND (qu OR sd)). ``tests/faults/hdr_sizing_swap.patch`` exchanges the sizing of QU and QD in the schematic and the generator, and its three ``[[fault]]`` entries are caught in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``hdr_hysteresis`` at -0.066 V (ss and -40 C), ``hdr_qu_point`` at 0.710 of VDD and ``hdr_qd_point`` at 0.314 of VDD (tt and 125 C). Both thresholds leave their places, so the swap no longer shows on one threshold only.
+     - The steering gate is one OAI21, Y = NOT(qd AND (qu OR sd)). ``tests/faults/hdr_sizing_swap.patch`` exchanges the sizing of QU and QD by exchanging the nets qu and qd on their devices in the schematic, and its three ``[[fault]]`` entries are caught in the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt: ``hdr_hysteresis`` at -0.062 V (ss and -40 C), ``hdr_qu_point`` at 0.645 of VDD and ``hdr_qd_point`` at 0.326 of VDD (tt and 125 C). Both thresholds leave their places, so the swap no longer shows on one threshold only.
    * - 7
      - The clock swap escapes the detection bench.
      - medium
@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), and its 50 % delay changes sign inside the table at both CI corners after extraction (-36 ps falling at 2.5 ns and 2 fF at tt, -64 ps at ss). In the ``signoff run`` of 2026-12-20 on commit 5d566a2, ``arcs`` agrees with those entries within 0.26 ps at tt and 0.58 ps at ss, and with every other delay and slew of the receiver that it checks within 0.2 ps. On the schematic at tt the entry nearest zero is cell_fall at 2.5 ns and 50 fF, -4.166 ps with the 20 ps step ceiling against -3.991 ps with a 1 ps one (pytest on commit 32f3d1a), inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.179 ns rising and 0.074 ns falling at 10 fF.
+     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), After extraction no entry changes sign: the least is 12 ps (rising, 2.5 ns and 2 fF at tt), and the falling delay grows with the slew, because QD's hvt pull-up charges qd slowly. In the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt, ``arcs`` agrees with every delay and slew of the receiver that it checks within 0.4 ps (378.7 against 378.3 ps, falling at 2.5 ns and 2 fF at ss). On the schematic at tt the rising delay still changes sign inside the table, and the entry nearest zero is cell_rise at 2.5 ns and 25 fF, -0.723 ps with the 20 ps step ceiling against -0.797 ps with a 1 ps one (pytest of 2026-12-21), inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.185 ns rising and 0.073 ns falling at 10 fF.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium
@@ -124,7 +124,7 @@ A schematic sweep of an idealised SHD against the tapered chain changed the sizi
      - The system row leaves the HDR too little time.
      - high
      - The HDR has as few inversions as its function allows, and ``shd_stage`` reports the SHD's delay to 30 % and 70 % of VDD.
-     - The ``system`` bench at both CI corners, in the ``signoff run`` of 2026-12-20 on commit 5d566a2: ``system_ratio_rise`` is 1.90 at tt and 2.01 at ss, and ``system_ratio_fall`` 1.53 and 1.57, printed beside the reference's 0.92 and listed in ``signoff/pending`` as the study's answer. The A-to-Y path of hdr_rcv_x2 is two inversions (QU or QD, then the steering gate driving Y). shd_buf_x8 alone reaches the receiver's VM+ and VM- of the same corner (``doc/hdr_thresholds.toml``) at 1.07 and 1.11 times the chain's whole delay at tt and 1.05 and 1.10 at ss (figures ``to_vm_ratio_rise`` and ``to_vm_ratio_fall``, ``signoff run`` of 2026-12-20 on commit 4570d20), so no receiver after it can meet the row at this load. ``tests/test_hdr_benches.py::test_system_threshold_delays_against_ngspice_measures`` compares the post script's delays with ngspice's own measure at tt. ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage`` are kept.
+     - The ``system`` bench at both CI corners, in the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt: ``system_ratio_rise`` is 1.92 at tt and 1.82 at ss, and ``system_ratio_fall`` 1.57 and 1.64, printed beside the reference's 0.92 and listed in ``signoff/pending`` as the study's answer. The A-to-Y path of hdr_rcv_x2 is two inversions (QU or QD, then the steering gate driving Y). shd_buf_x8 alone reaches the receiver's VM+ and VM- of the same corner (``doc/hdr_thresholds.toml``) at 1.09 and 1.15 times the chain's whole delay at tt and 1.06 and 1.15 at ss (figures ``to_vm_ratio_rise`` and ``to_vm_ratio_fall``, ``signoff sim`` of ``system`` of 2026-12-21 on the same tree, after ``doc/hdr_thresholds.toml`` was written from that run), so no receiver after it can meet the row at this load. ``tests/test_hdr_benches.py::test_system_threshold_delays_against_ngspice_measures`` compares the post script's delays with ngspice's own measure at tt. ``ratio_rise_30`` and ``ratio_fall_70`` of ``shd_stage`` are kept.
    * - 17
      - Neither final-stage device met the factor of three to four.
      - medium
@@ -168,6 +168,11 @@ After extraction
      - medium
      - Each cell states its settling time once, as ``SETTLE_NS`` in its module. The characteriser adds it to every edge's window, and the configuration gives signoff the same value as the cell's ``step_ns``.
      - ``tests/test_settle.py`` fails where the two differ or ``step_ns`` is missing. In the ``signoff run`` of 2026-12-20 on commit 4570d20 every arcs item passes at both CI corners, the energies at ss within 0.7 % (shd_buf_x8 408.8 fJ against 406.1 fJ, hdr_rcv_x2 288.4 fJ against 290.4 fJ). The bench ``hdr_energy`` stays as the project's tighter bound on the receiver's internal energy (3 % of the first table point simulated again with 20 ns per edge).
+   * - 23
+     - hdr_rcv_x2 used pfet_01v8 outside the driver, against the specification.
+     - medium
+     - Every pfet is hvt, and QD is three stacked nfets against ten pfet fingers.
+     - ``tests/test_devices.py``, and every ``hdr_dc`` row met after extraction (``signoff run`` of 2026-12-21).
 
 Block and line load
 -------------------
@@ -199,7 +204,7 @@ The block, the line-load cell and the chain and ring benches were read again aft
      - An SDF from OpenSTA with the tt Liberty and the routed parasitics.
      - Not built yet: the block testbench.
    * - B22
-     - With equal lineload counts the kit lines are lighter than the SHD lines by the difference of the receivers' pins (buf_16 13.6 fF, hdr_rcv_x2 27.2 fF at tt).
+     - With equal lineload counts the kit lines are lighter than the SHD lines by the difference of the receivers' pins (buf_16 13.6 fF, hdr_rcv_x2 26.8 fF at tt).
      - medium
      - Lines matched in total capacitance. lineload_x1 is sized to 13.8 fF at tt, so a kit line carries one cell more than an SHD line (17 against 16).
      - The bench ``chain`` prints the charge over VDD into each of its eight lines. Row ``chain_line_match`` (at most 5 fF between the SHD and buf_16 line of a stage) is met at both CI corners and -40, 27 and 125 C, at most 1.58 fF, in the ``signoff run`` of 2026-12-20 on the tree of the commit that adds lineload_x1. In the same run ``chain_line_max`` (265 fF) is met, and ``chain_line_min`` (235 fF) misses at ss_125C_1v60 at -40 and 27 C (224.4 and 232.7 fF), because the gate capacitors hold less charge at 1.6 V and at -40 C; the miss is listed in ``signoff/pending``. The routed block's line capacitances are not built yet.
@@ -229,7 +234,7 @@ These cases were found by reading the plan, and none was simulated when they wer
    * - S2
      - The HDR output can drop out on a slow edge when the arming latch and the steering gate read QD at different levels.
      - The latch sets above the steering level for VM- and resets below the one for VM+, and ``hdr_dc`` requires exactly one change of Y per ramp.
-     - ``hdr_single_rise`` and ``hdr_single_fall`` (one change of Y through VDD/2 on each 10 us ramp), ``hdr_arm_set`` and ``hdr_arm_reset`` (the latch sets 13 to 24 mV of A above VM- and resets 12 to 67 mV below VM+) and ``hdr_droop`` (Y leaves its rail by at most 9.9 % of VDD after its change) are met at both CI corners and all three temperatures in the ``signoff run`` of 2026-12-20 on commit 5d566a2. The latch reads qd and qu at other levels than the steering gate, set by its own sizing. ``tests/test_hdr_benches.py`` checks the count on a behavioural cell that changes three times per ramp. An earlier sizing whose steering gate read qu above the latch gave a 36 ns pulse of Y on the slow ramp down at tt (schematic sizing runs of 2026-12-20).
+     - ``hdr_single_rise`` and ``hdr_single_fall`` (one change of Y through VDD/2 on each 10 us ramp), ``hdr_arm_set`` and ``hdr_arm_reset`` (the latch sets 6 to 31 mV of A above VM- and resets 8 to 61 mV below VM+) and ``hdr_droop`` (Y leaves its rail by at most 9.9 % of VDD after its change) are met at both CI corners and all three temperatures in the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt. The latch reads qd and qu at other levels than the steering gate, set by its own sizing. ``tests/test_hdr_benches.py`` checks the count on a behavioural cell that changes three times per ramp. An earlier sizing whose steering gate read qu above the latch gave a 36 ns pulse of Y on the slow ramp down at tt (schematic sizing runs of 2026-12-20).
    * - S3
      - min_pulse_width can allow an edge while the opposite final driver is still on, with crowbar charge far over the limit.
      - min_pulse_width is the larger of the full-swing width and the nulling time, with the crowbar and delay limits applied at that width.

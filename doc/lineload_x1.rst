@@ -40,7 +40,7 @@ The cell is 4 sites wide (1.84 x 5.44 um, 10.01 um2). One poly strip, 0.7 um lon
 Sizing
 ------
 
-A line needs about 0.22 pF of cells beside the receiver's pin, and the lines of the SHD chain and of the kit's buf_16 chain must match in total capacitance. hdr_rcv_x2's A is 27.2 fF at tt and buf_16's A is 13.6 fF, so a buf_16 line needs 13.6 fF more of cells than an SHD line. The channel length of 0.7 um makes one cell about 13.8 fF at tt, so one cell makes up that difference and the lines match to within a femtofarad. A longer channel would raise the capacitance per area but leave the two kinds of line apart by up to half a cell.
+A line needs about 0.22 pF of cells beside the receiver's pin, and the lines of the SHD chain and of the kit's buf_16 chain must match in total capacitance. hdr_rcv_x2's A is 26.8 fF at tt and buf_16's A is 13.6 fF, so a buf_16 line needs 13.2 fF more of cells than an SHD line. The channel length of 0.7 um makes one cell about 13.8 fF at tt, so one cell makes up that difference and the lines match to within a femtofarad. A longer channel would raise the capacitance per area but leave the two kinds of line apart by up to half a cell.
 
 .. list-table:: make-up of each line
    :header-rows: 1
@@ -51,12 +51,12 @@ A line needs about 0.22 pF of cells beside the receiver's pin, and the lines of 
      - Liberty at tt (fF)
    * - SHD chain and SHD ring
      - 16 lineload_x1
-     - hdr_rcv_x2 (27.2 fF)
-     - 247.9
+     - hdr_rcv_x2 (26.8 fF)
+     - 247.4
    * - buf_16 chain and first four lines of the buf_16 ring
      - 17 lineload_x1
      - buf_16 (13.6 fF)
-     - 248.1
+     - 248.0
    * - last line of the buf_16 ring
      - 18 lineload_x1
      - nand2_1 B (2.3 fF)

@@ -38,12 +38,13 @@ meas dc qd_dc find v(a) when v(xdut.qd)=$&h fall=1
 .end
 """
 
-# one device at a time with its drain at VDD/2, for the currents that set a switching point
-DEVICE = """{name} at VDD/2 on its drain
+# one side of an input stage at a time with its drain at VDD/2, for the currents that set a
+# switching point
+SIDE = """{name} at VDD/2 on its drain
 vsupply vpwr 0 {{vdd}}
 vhalf half 0 {{vdd/2}}
 vgate gate 0 0
-{instance}
+{instances}
 .control
 dc vgate 0 {vdd} 0.0005
 wrdata current.txt i(vhalf)
@@ -69,10 +70,19 @@ def system_with_measures():
     return bench("system").replace(".endc", measures + ".endc")
 
 
-def device_line(mos, gate, supply):
-    """A schematic device with its gate on the swept source and its drain on VDD/2."""
-    body = "0" if mos.kind == "nfet" else "vpwr"
-    return f"xm half gate {supply} {body} sky130_fd_pr__{mos.device} w={mos.w:g} l={mos.l:g} m={mos.m:g}"
+# the devices of each side of QU and QD, a stack from the stage's output to its rail
+SIDES = {"qu_n": ("xqun",), "qu_p": ("xqup1", "xqup2"), "qd_n": ("xqdn1", "xqdn2", "xqdn3"), "qd_p": ("xqdp",)}
+
+
+def side_lines(stack, supply):
+    """Schematic devices in series from VDD/2 to a rail, every gate on the swept source."""
+    nodes = ["half"] + [f"stack{number}" for number in range(1, len(stack))] + [supply]
+    lines = []
+    for number, mos in enumerate(stack):
+        body = "0" if mos.kind == "nfet" else "vpwr"
+        lines.append(f"xm{number} {nodes[number]} gate {nodes[number + 1]} {body} sky130_fd_pr__{mos.device} "
+                     f"w={mos.w:g} l={mos.l:g} m={mos.m:g}")
+    return "\n".join(lines)
 
 
 @pytest.fixture(scope="module")
@@ -100,11 +110,10 @@ def runs(tmp_path_factory, kit):
                    ["ratio_rise", "cin_hdr_ff", "e_int_sys_fj", "t_rise", "t_fall", "line_vm_rise", "line_vm_fall"],
                    TT),
     }
-    for name in ("xqun", "xqup", "xqdn", "xqdp"):
-        mos = devices[name]
-        supply = "0" if mos.kind == "nfet" else "vpwr"
-        deck = DEVICE.format(name=name, vdd=TT.vdd, instance=device_line(mos, "gate", supply))
-        jobs[name] = (deck, [], [], TT)
+    for side, names in SIDES.items():
+        stack = [devices[name] for name in names]
+        supply = "0" if stack[0].kind == "nfet" else "vpwr"
+        jobs[side] = (SIDE.format(name=side, vdd=TT.vdd, instances=side_lines(stack, supply)), [], [], TT)
     folders = {name: tmp_path_factory.mktemp(name) / "run" for name in jobs}
 
     def one(name):
@@ -145,12 +154,12 @@ def test_thresholds_against_dc_sweep(runs):
 
 
 def test_switching_points_against_device_currents(runs):
-    # where the nfet's current at VDD/2 on its drain meets the pfet's, from single-device sweeps
+    # where the nfets' current at VDD/2 on the output meets the pfet's, from sweeps of each side
     found = figures(runs, "dc")
     estimates = {}
-    for stage, (n, p) in {"qu": ("xqun", "xqup"), "qd": ("xqdn", "xqdp")}.items():
-        gate, n_current = read_waves(runs["folders"][n] / "current.txt", 1)
-        _, p_current = read_waves(runs["folders"][p] / "current.txt", 1)
+    for stage in ("qu", "qd"):
+        gate, n_current = read_waves(runs["folders"][f"{stage}_n"] / "current.txt", 1)
+        _, p_current = read_waves(runs["folders"][f"{stage}_p"] / "current.txt", 1)
         balance = np.abs(n_current[0]) - np.abs(p_current[0])
         estimates[stage] = crossing(gate, balance, 0.0, +1)
     assert found["qu_point_frac"] * TT.vdd == pytest.approx(estimates["qu"], abs=0.02)
@@ -213,7 +222,7 @@ def test_slow_edge_is_the_shd_slowest(runs):
 # the system bench
 def test_system_input_capacitance_against_gate_area(runs):
     devices = runs["devices"]
-    area = gate_area_ff([devices[name] for name in ("xqun", "xqup", "xqdn", "xqdp")])
+    area = gate_area_ff([devices[name] for names in SIDES.values() for name in names])
     assert 0.6 * area < figures(runs, "system")["cin_hdr_ff"] < 1.2 * area
 
 

@@ -31,6 +31,8 @@ def test_real_table_loads():
     assert table.device("nfet_01v8").long == ((0.42, 0.3), (0.42, 1.0), (0.65, 0.7), (0.65, 1.93))
     assert table.device("pfet_01v8_hvt").long == ((1.0, 1.0), (0.7, 1.0), (0.42, 1.0), (1.0, 0.7), (0.89, 1.93))
     assert table.device("pfet_01v8").cells == ("shd_buf_x8",)
+    assert table.device("pfet_01v8").long == ()
+    assert table.device("pfet_01v8").allows(1.0, 0.15) and not table.device("pfet_01v8").allows(0.42, 1.0)
     assert table.device("pfet_01v8_hvt").cells == ()
     assert all(rule.deck in rules.DECKS and rule.kind in rules.KINDS for rule in table.rules.values())
 

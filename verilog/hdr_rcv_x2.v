@@ -22,7 +22,7 @@ module hdr_rcv_x2 (A, Y
   buf (Y, A);
   specify
     // smallest slew, 0.01 pF
-    (A => Y) = (0.179, 0.074);
+    (A => Y) = (0.185, 0.073);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ FUNCTIONS = {"Y": "A"}
 DESIGN_LOAD_PF = 0.01
 SLEWS_NS = (0.01, 0.05, 0.2, 0.8, 2.5)
 LOADS_PF = (0.002, 0.005, 0.01, 0.025, 0.05)
-# the arming latch resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C
-# (sd through VDD/2), and the energy of an edge is drawn until then
+# the arming latch resets 3.2 ns after a falling ramp of 3.1 ns into 50 fF on the extracted netlist
+# at ss and 125 C (A at 50 % to sd through VDD/2), and the energy of an edge is drawn until then
 SETTLE_NS = 5.0
 # internal nets labelled for probes
 PROBES = ("qu", "qd", "s", "sd")
@@ -21,17 +21,19 @@ PROBES = ("qu", "qd", "s", "sd")
 # as two of half the width
 FOLDS = {"xlan": 2, "xlbn": 2}
 
-# input stages on A, keeper and delay element; the long devices of QD and QU sit at the left end
-# of the row of gates on A, and the keeper's long pair beside it on the right
+# input stages on A, keeper and delay element; the stacks of QD and QU sit at the left end of the
+# row of gates on A, and the keeper's long pair beside it on the right. The p row breaks before the
+# keeper, so that both rows share diffusion between the same columns there
 LOWER = (
     [
-        Column("l1", n="xqdn", p="xqup"),
-        Column("l2", n="xqun", p="xqup"),
+        Column("l1", n="xqdn1", p="xqup1"),
+        Column("l2", n="xqdn2", p="xqup2"),
+        Column("l3", n="xqdn3", p="xqdp"),
     ]
     + [Column(f"qb{k}", n="xqun", p="xqdp") for k in range(6)]
-    + [Column(f"qa{k}", n="xqun") for k in range(3)]
+    + [Column(f"qa{k}", n="xqun", p="xqdp") for k in range(3)]
     + [
-        Column("f", n="xfn", p="xfp"),
+        Column("f", n="xfn", p="xfp", split="p"),
         Column("k", n="xkn", p="xkp"),
         Column("e1", n="xe1n", p="xe1p"),
         Column("e2", n="xe2n", p="xe2p"),
@@ -53,9 +55,10 @@ UPPER = (
     ]
 )
 
-# s is routed first and ly after it. In name order ly takes the way that s needs to the upper
-# n row, and the two rip each other up until the negotiation rounds settle them, which takes minutes
-FIRST = ("s", "ly")
+# Y, s, ly and qd are routed first, in this order. In name order ly takes the way that s needs to
+# the upper n row, and the nets rip each other up for minutes before the negotiation rounds settle
+# them; Y routed late also leaves two of its met1 pads by the keeper closer than m1.2
+FIRST = ("Y", "s", "ly", "qd")
 
 # pins on the hd track grid, each near the first x given and in the rows given
 PINS = {"A": ("qb2", range(2, 5)), "Y": ("s2", range(9, 14))}
@@ -87,16 +90,19 @@ def _gates(layout, straps, stubs, single):
         layout.contact(net, layout.half.centre[column], layout.gap)
 
 
-def _apart(layout, left, right):
-    """Centres of the gate contacts of two neighbouring columns, each moved off its gate by as
-    much as keeps their li1 and poly pads a space apart."""
+def _apart(layout, columns):
+    """Centres of the gate contacts of neighbouring columns, left to right, each pair that sits
+    too close moved off its gates by as much as keeps their li1 and poly pads a space apart."""
     rules = layout.rules
     size = rules["licon.1"]
     apart = max(size + 2 * rules["li.5"] + rules["li.3"], size + 2 * rules["licon.8"] + rules["poly.2"])
-    one, other = layout.half.centre[left], layout.half.centre[right]
-    shift = max(0.0, apart - (other - one)) / 2
-    shift = rules.grid * -(-round(shift / rules.grid, 6) // 1)
-    return round(one - shift, 6), round(other + shift, 6)
+    centres = [layout.half.centre[column] for column in columns]
+    for right in range(1, len(centres)):
+        shift = max(0.0, apart - (centres[right] - centres[right - 1])) / 2
+        shift = rules.grid * -(-round(shift / rules.grid, 6) // 1)
+        centres[right - 1] = round(centres[right - 1] - shift, 6)
+        centres[right] = round(centres[right] + shift, 6)
+    return centres
 
 
 def _lower(layout):
@@ -105,10 +111,12 @@ def _lower(layout):
     width, gap = rules["poly.1a"], layout.gap
 
     # every gate on A joined along the contact row, contacted between every other pair of columns
-    # and the contacts joined in li1, so that the poly carries no current far
-    names = ["l1", "l2"] + [f"qb{k}" for k in range(6)] + [f"qa{k}" for k in range(3)]
-    _gates(layout, [], [(f"qa{k}", "n") for k in range(3)], [("f", "yb"), ("e2", "e1")])
-    for x, net in zip(_apart(layout, "k", "e1"), ("Y", "s")):
+    # but the last of QD's stack, and the contacts joined in li1, so that the poly carries no
+    # current far
+    paired = ["l1", "l2"] + [f"qb{k}" for k in range(6)] + [f"qa{k}" for k in range(3)]
+    names = paired[:2] + ["l3"] + paired[2:]
+    _gates(layout, [], [], [("f", "yb")])
+    for x, net in zip(_apart(layout, ["k", "e1", "e2"]), ("Y", "s", "e1")):
         layout.contact(net, x, gap)
     layout.rect("poly", half.centre[names[0]] - width / 2, gap - width / 2, half.centre[names[-1]] + width / 2,
                 gap + width / 2)
@@ -116,8 +124,11 @@ def _lower(layout):
     # between the end caps, the contact pads and the strap
     wide = [layout.finger(name, "p") for name in names if "p" in half.fingers[name]]
     layout.rect("poly", wide[0].x, gap - width / 2, wide[-1].right_edge, wide[0].base - rules["poly.8"])
+    # and the poly over QD's stack down to its end caps, which lie below the other nfets' on A
+    stack = [layout.finger(name, "n") for name in ("l1", "l2", "l3")]
+    layout.rect("poly", stack[0].x, stack[0].top + rules["poly.8"], stack[-1].right_edge, gap)
     boxes = [layout.contact("A", (half.centre[one] + half.centre[other]) / 2, gap)
-             for one, other in zip(names[::2], names[1::2])]
+             for one, other in zip(paired[::2], paired[1::2])]
     bar = (boxes[0][0], boxes[0][1], boxes[-1][2], boxes[-1][3])
     layout.li1(bar, "A", terminal=False)
     pads = [shape for terminal in layout.terminals.pop("A") for shape in terminal[1:]]

@@ -48,7 +48,7 @@ class Device:
     def allows(self, w, l):
         if w < self.w_min - 1e-9 or l < self.l_min - 1e-9:
             return False
-        if self.long and l > self.l_min + 1e-9:
+        if l > self.l_min + 1e-9:
             return any(abs(w - lw) < 1e-9 and abs(l - ll) < 1e-9 for lw, ll in self.long)
         return True
 

@@ -23,7 +23,7 @@ On a fresh machine, from the project root:
 
 Every transient run takes the steps that the truncation-error control of those options allows, under a ceiling of 20 ps (`CEILING_PS` in `timingstrip/characterize/decks.py`) that bounds them where nothing moves. A run whose outcome turns on a fraction of a picosecond keeps a 5 ps ceiling (`FINE_CEILING_PS`). These are the run of a pulse-width search that times the nulling, because the stated width rounds that time up to 10 ps, and every run of a setup, hold or pulse-width search that meets or misses one of its criteria by less than 1 ps or 10 mV, which is run again against a reference run with the same ceiling, so that each bisection step goes the way it goes with 5 ps throughout. ngspice's default ceiling without these settings is the smaller of the `tran` step and a fiftieth of the run, 5 ps here (`traninit.c`). Every Liberty figure of `python -m timingstrip lib --workers 4` on commit 32f3d1a (2026-12-21) lies within 0.5 % or 1 ps, whichever is larger, of its value with 5 ps throughout (commit 7be89de) at both CI corners. The largest move is edff_x1's ERR fall transition at ss (1.07 ps, 0.48 %), and no setup, hold or min_pulse_width moved by more than its last printed digit (0.001 ps). The same holds for shd_buf_x8 and edff_x1 at ss and -40 C (`--corners ss_n40C_1v60`), where edff_x1's arcs were compared start by start. The characteriser writes no Liberty of edff_x1 at that corner with either ceiling, because Q and ERR reach only 1.41 to 1.49 V of 1.6 V in the 2.717 ns window at 50 fF.
 
-The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input and at VM- on a falling one, its 50 % delay falls as the input slows and turns negative at 2.5 ns at the smallest loads. ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 2.7 ns after a falling edge on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-20 on the layout of commit 36dcbac). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
+The tables of the receiver `hdr_rcv_x2` span input slews of 0.01 to 2.5 ns, past the slowest output slew of `shd_buf_x8` in the committed ss Liberty (0.633 ns at 0.5 pF), and loads of 2 to 50 fF around its design load of 10 fF. Because it switches at VM+ on a rising input, its rising 50 % delay drops at the slow end of the table. On a falling input it switches at VM-, but the hvt pull-up of QD charges qd slowly there, so the falling delay grows with the slew. A delay can still be negative on the schematic (the rising delay at 2.5 ns and tt). ngspice searches the `trig` and `targ` crossings of a delay each from the start of the run, so a negative delay keeps its sign, and a crossing that never comes fails the measure. Each edge's window holds 5 ns for the arming latch, which resets 3.2 ns after a falling ramp of 3.1 ns into 50 fF on the extracted netlist at ss and 125 C (a one-off ngspice run of 2026-12-21 on the layout of the commit that makes every pfet of `hdr_rcv_x2` hvt). `specify` delays come from the smallest slew at each cell's own design load and must be positive.
 
 min_pulse_width of A is the longer of the shortest pulse that gives a full Y pulse into 5 fF and 0.5 pF (bisection) and the nulling time of the gate that the leading edge drove, rounded up to 10 ps. A shorter pulse turns one final driver on while the other is still on: on the extracted netlist at ss and 125 C, edges 1.56 ns apart gave 23.7 % crowbar charge (`signoff sim` of `shd_stage` with `tpulse=1.56n`, 2026-12-20). `signoff run` does not simulate the pulse width of a combinational input ("no allowed input sequence shows them") and leaves it to the project. The bench `shd_mpw` judges it: it reads the built Liberty and requires a full, nulled Y pulse at the stated width and none 30 % short of it, at both CI corners.
 
@@ -87,8 +87,8 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | suite | what it checks |
 |---|---|
 | `tests/test_rule_table.py` | each layout entry of the rule table against its deck: a shape 0.005 um under the value must be flagged and one at the value must not, each deck run once, and a copy of the table with lowered values must fail |
-| `tests/test_rules_loader.py` | the loader refuses unknown keys, a missing file and garbled values |
-| `tests/test_devices.py` | one `.op` of every device size in `cells/*.spice` at tt, ss and ff, all sizes of a corner in one ngspice process with an ammeter each, and sizes that must fail; where a corner's process fails, each size runs alone, and a good and a refused size run together must give the good one's current and the refused one's error |
+| `tests/test_rules_loader.py` | the loader refuses unknown keys, a missing file and garbled values, a garbled list of the cells that may use a device among them. pfet_01v8 is kept to shd_buf_x8 and has no long channel |
+| `tests/test_devices.py` | one `.op` of every device size in `cells/*.spice` at tt, ss and ff, all sizes of a corner in one ngspice process with an ammeter each, and sizes that must fail; where a corner's process fails, each size runs alone, and a good and a refused size run together must give the good one's current and the refused one's error. Every cell's schematic uses only devices that the rule table allows in it: a case schematic in `tests/cases/devices/` with a pfet_01v8 outside shd_buf_x8, and a device outside the table, must fail |
 | `tests/test_rails.py` | VGND on both outer met1 rails and VPWR on the middle one, in every built GDS and every LEF; a drawn cell missing from `build/` fails with the name of its file |
 | `tests/test_own_deck.py` | the project's deck finds nothing in any built cell and flags a cell with its nsdm pulled in |
 | `tests/test_decap.py` | the decap bench's capacitance against the gate area, and its leakage limit |
@@ -100,7 +100,7 @@ The Verilog model of a sequential cell has a register for each state, `always` b
 | `tests/test_primitives.py`, `tests/test_template.py` | MOS strips, gate contacts, the column placer, the router and the pin and rail template |
 | `tests/test_route.py` | the router's queue costs, which add and compare as numpy's float32 and float64 scalars do (unequal keys in both orders), and its step prices against sums over the whole raster, with a step over a forbidden position negated |
 | `tests/test_shd_benches.py` | the `shd_dc`, `shd_stage` and `shd_pulse` benches on the schematic of `shd_buf_x8`: delays and ratio against crossings read from the waveforms, the final stage's delay against C_L VDD / 2 over the p3 saturation current, crowbar charge against a second run that integrates the cell's own device currents, energy and load charge, input capacitance against the gate area, nulling time against the waveforms, the bisection bracketing either side of its answer, a keeper cell that has no DC level, a missing cell and a cell whose Y never moves, which must print no delay figure |
-| `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the nfet and pfet currents from single-device sweeps, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, the system's energy against the waveforms and the line's C VDD, and the SHD's delay to tt's stated VM+ and VM-, found by the bench's post script on the written line, against ngspice's own measure of the same run |
+| `tests/test_hdr_benches.py` | the `hdr_dc`, `hdr_slow` and `system` benches on the schematic of `hdr_rcv_x2`: the QU and QD switching points and VM+ and VM- against a `.dc` sweep of the input stages, the switching points against the meeting of the currents of each stage's nfet side and pfet side, each swept alone, one change of Y per ramp, behavioural cells in `tests/cases/spice/` with three changes per ramp and with a sag on either ramp (the larger is taken in both orders), a cell without the probed net qd and a missing cell, which must fail, the slow-edge delays against crossings read from the waveforms, the line's slew against shd_buf_x8's slowest ss transition in the committed Liberty, the receiver's input capacitance against its gate area, the system's energy against the waveforms and the line's C VDD, and the SHD's delay to tt's stated VM+ and VM-, found by the bench's post script on the written line, against ngspice's own measure of the same run |
 | `tests/test_characterize.py` | the characteriser: reading ngspice's output (a missing result, a failed measure, garbled, repeated and unasked lines must fail), timing senses and garbled functions, the largest input charge picked in either order, one ngspice process per cell, arc or constraint, and corner with every table point in the arc's process, an output off its rail, internal energy (within 2 %) and leakage (within 1 %) of `shd_buf_x8` against a second simulation with 20 ns per edge and a `.dc` sweep, the pulse-width search at ss against pulses just either side of the shortest full pulse and of the nulling time, the Liberty, Verilog and datasheet writers on `tests/cases/liberty_small.json`, and the energy check's reading of a Liberty (a missing cell and a garbled or cut file must fail) and its ratios, with unequal edges in both orders. For `hdr_rcv_x2`: the delay measure's sign on two ramps of known spacing and its failure without a crossing, the arc on the schematic at tt written to Liberty and Verilog and at ss at the table's extreme points, the entry nearest zero again with a 1 ps step (within 0.5 ps), a negative delay at 2.5 ns of slew against the crossings read one by one, the arming latch settled inside each window at ss, the slew axis against the committed ss Liberty of `shd_buf_x8` (a missing or garbled file must fail), negative delays through the Liberty writer and reader, `specify` from the positive entry of `tests/cases/liberty_hdr.json` and a negative smallest-slew entry refused, each cell's own design load, the datasheet's receiver section with the widths summed from the netlists, garbled threshold files, and threshold files read from the bench logs of a run in `tests/cases/signoff_spec/` (a missing log, a garbled figure and an absent figure must fail) |
 | `tests/test_settle.py` | each cell's `step_ns` in `signoff/timingstrip.toml` against its module's `SETTLE_NS`: step times 1 ps either side of it, a missing `step_ns`, a `[library]` default that reaches cells without `SETTLE_NS`, and garbled, non-numeric and absent configurations, which must fail |
 | `tests/test_thresholdtime.py` | the `system` bench's post script: crossings of a hand-worked line in each sense, a level 1 mV inside and 1 mV past its swing, the delays and ratios with the two thresholds in both orders, a chain delay of zero, a corner missing from the threshold file or asked at another temperature, and a garbled, three-column or absent waveform and a missing bench log, which must fail |
@@ -115,8 +115,9 @@ A case that fails stays in the suite and is listed here; it does not fail CI.
 
 | test | what misses |
 |---|---|
+| `tests/test_characterize.py::test_falling_delay_negative_at_the_slowest_slew` | on the schematic of `hdr_rcv_x2` at tt, the falling 50 % delay at 2.5 ns of slew and 2 fF is +0.19 ns, not negative, because QD's hvt pull-up charges qd slowly while A falls through VM-. The rising delay at the same point is -0.11 ns, and `::test_negative_delay_against_its_crossings` checks both against their crossings |
 | `tests/test_shd_benches.py::test_full_pulses_at_tt`, `::test_full_pulse_limit` | on the schematic of `shd_buf_x8` at tt, the rising drive window ends before Y at 0.5 pF reaches 90 % of VDD, so no full high pulse exists; after extraction the window covers it at both CI corners (rows `shd_window_rise` and `shd_full_high`). The bisection is checked at ss by `::test_full_pulse_limit_at_ss` |
 
 ## Faults
 
-`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. `tests/faults/hdr_sizing_swap.patch` exchanges the sizing of the input stages QU and QD of `hdr_rcv_x2` in the schematic and in the generator; it must fail the hysteresis row and the rows of the QU and QD switching points. `tests/faults/edff_clock_swap.patch` exchanges CLK and CLKS of `edff_x1` in the schematic and the pins of the generator; it must fail `edff_window_start`. `tests/faults/edff_slow_shadow.patch` draws the two nfets of the shadow latch's input stage with 1.5 um channels; it must fail `edff_window_end`, and `tests/test_faultrun.py` reads its run after `signoff run` and requires tt to detect and ss to miss, because a fault entry passes when its row fails at any corner. Each patch says in its first lines that it is a deliberate test bug. A fault's build draws and extracts only the cell that its patch touches (`make gds extract CELLS=...`), because the copy of the project carries the build of the others.
+`signoff run` plants each `[[fault]]` of `signoff/timingstrip.toml` in a copy of the project, rebuilds it and requires the named row to fail. `tests/faults/shd_nulling_cut.patch` cuts the inner node t2 of the nulling chain of `shd_buf_x8` from its loads in the schematic and in the generator and ties them to VGND; it must fail the crowbar row and the falling delay row. `tests/faults/hdr_sizing_swap.patch` exchanges the sizing of the input stages QU and QD of `hdr_rcv_x2` by exchanging the nets qu and qd on their devices in the schematic; it must fail the hysteresis row and the rows of the QU and QD switching points. `tests/faults/edff_clock_swap.patch` exchanges CLK and CLKS of `edff_x1` in the schematic and the pins of the generator; it must fail `edff_window_start`. `tests/faults/edff_slow_shadow.patch` draws the two nfets of the shadow latch's input stage with 1.5 um channels; it must fail `edff_window_end`, and `tests/test_faultrun.py` reads its run after `signoff run` and requires tt to detect and ss to miss, because a fault entry passes when its row fails at any corner. Each patch says in its first lines that it is a deliberate test bug. A fault's build draws and extracts only the cell that its patch touches (`make gds extract CELLS=...`), because the copy of the project carries the build of the others.
