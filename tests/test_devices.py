@@ -14,7 +14,8 @@ WORKERS = 4
 TABLE = rules.load()
 
 
-CASES = ROOT / "tests" / "cases" / "devices"
+CASE = ROOT / "tests" / "cases" / "devices" / "standard_pfet.spice"
+CASE_CELLS = netlist.parse(CASE.read_text(), CASE.name)
 
 
 def schematics():
@@ -141,13 +142,11 @@ def test_cell_uses_devices_allowed_in_it(cell):
 
 
 def test_standard_pfet_only_in_the_driver():
-    cases = netlist.parse((CASES / "standard_pfet.spice").read_text(), "standard_pfet.spice")
-    assert TABLE.misplaced("inv_std", cases["inv_std"].mos) == ["xp (pfet_01v8)"]
-    assert TABLE.misplaced("shd_buf_x8", cases["inv_std"].mos) == []
-    assert TABLE.misplaced("inv_hvt", cases["inv_hvt"].mos) == []
+    assert TABLE.misplaced("inv_std", CASE_CELLS["inv_std"].mos) == ["xp (pfet_01v8)"]
+    assert TABLE.misplaced("shd_buf_x8", CASE_CELLS["inv_std"].mos) == []
+    assert TABLE.misplaced("inv_hvt", CASE_CELLS["inv_hvt"].mos) == []
 
 
 def test_device_outside_the_table_is_refused():
-    cases = netlist.parse((CASES / "standard_pfet.spice").read_text(), "standard_pfet.spice")
     with pytest.raises(rules.RuleError, match="no device 'pfet_g5v0d10v5'"):
-        TABLE.misplaced("inv_thick", cases["inv_thick"].mos)
+        TABLE.misplaced("inv_thick", CASE_CELLS["inv_thick"].mos)

@@ -113,8 +113,9 @@ def _lower(layout):
     # every gate on A joined along the contact row, contacted between every other pair of columns
     # but the last of QD's stack, and the contacts joined in li1, so that the poly carries no
     # current far
-    paired = ["l1", "l2"] + [f"qb{k}" for k in range(6)] + [f"qa{k}" for k in range(3)]
-    names = paired[:2] + ["l3"] + paired[2:]
+    names = [column.name for column in half.columns if any(f.gate == "A" for f in half.fingers[column.name].values())]
+    stack = [name for name in names if half.fingers[name]["n"].name.startswith("xqdn")]
+    paired = [name for name in names if name != stack[-1]]
     _gates(layout, [], [], [("f", "yb")])
     for x, net in zip(_apart(layout, ["k", "e1", "e2"]), ("Y", "s", "e1")):
         layout.contact(net, x, gap)
@@ -125,8 +126,8 @@ def _lower(layout):
     wide = [layout.finger(name, "p") for name in names if "p" in half.fingers[name]]
     layout.rect("poly", wide[0].x, gap - width / 2, wide[-1].right_edge, wide[0].base - rules["poly.8"])
     # and the poly over QD's stack down to its end caps, which lie below the other nfets' on A
-    stack = [layout.finger(name, "n") for name in ("l1", "l2", "l3")]
-    layout.rect("poly", stack[0].x, stack[0].top + rules["poly.8"], stack[-1].right_edge, gap)
+    first, last = layout.finger(stack[0], "n"), layout.finger(stack[-1], "n")
+    layout.rect("poly", first.x, first.top + rules["poly.8"], last.right_edge, gap)
     boxes = [layout.contact("A", (half.centre[one] + half.centre[other]) / 2, gap)
              for one, other in zip(paired[::2], paired[1::2])]
     bar = (boxes[0][0], boxes[0][1], boxes[-1][2], boxes[-1][3])
