@@ -49,7 +49,7 @@ The gate area alone gives 48.93 fF with the oxide thickness of the kit's model c
 shd_buf_x8
 ----------
 
-A non-inverting split-path buffer after Secareanu and Friedman, "Low Power Digital CMOS Buffer Systems for Driving Highly Capacitive Interconnect Lines", section II, 34 sites wide (85.1 um2). The rising path is p1, n2, p3 and the falling path n1, p2, n3; a nulling chain turns each edge of A into a pulse on one path, and a weak static path from A holds Y between edges, so Y equals A at DC and at power-up. ``doc/shd_buf_x8.rst`` gives the circuit, the sizing study, the layout and every row at both CI corners. After extraction the cell meets its DC, crowbar, delay, slew and pulse rows, and misses the same-speed ratio (1.26 rising and 1.18 falling at tt against the tapered chain), the energy ratio (1.09) and the input capacitance (6.16 fF against 5 fF), each listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 29335b9). Edges of A must be at least 2.5 ns apart at every corner. Liberty's min_pulse_width of A is the corner's own figure, 1.39 ns high and 1.14 ns low at tt and 2.23 ns and 1.80 ns at ss at the smallest slew, and ``doc/datasheet.rst`` gives the Liberty figures.
+A non-inverting split-path buffer after Secareanu and Friedman, "Low Power Digital CMOS Buffer Systems for Driving Highly Capacitive Interconnect Lines", section II, 34 sites wide (85.1 um2). The rising path is p1, n2, p3 and the falling path n1, p2, n3; a nulling chain turns each edge of A into a pulse on one path, and a weak static path from A holds Y between edges, so Y equals A at DC and at power-up. ``doc/shd_buf_x8.rst`` gives the circuit, the sizing study, the layout and every row at both CI corners. After extraction the cell meets its DC, crowbar, delay, slew and pulse rows, and misses the same-speed ratio (1.26 rising and 1.18 falling at tt against the tapered chain), the energy ratio (1.09) and the input capacitance (6.16 fF against 5 fF), each listed in ``signoff/pending`` (``signoff run`` of 2026-12-20 on commit 29335b9). Edges of A must be at least 2.5 ns apart at every corner. The transition of A must be at most the Liberty's max_transition (1.5 ns). On much slower edges both paths can fire, and Y can change more than once. Liberty's min_pulse_width of A is the corner's own figure, 1.39 ns high and 1.14 ns low at tt and 2.23 ns and 1.80 ns at ss at the smallest slew, and ``doc/datasheet.rst`` gives the Liberty figures.
 
 hdr_rcv_x2
 ----------

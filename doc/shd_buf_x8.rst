@@ -52,7 +52,7 @@ A falling edge works the same way through the NOR of A and t1 (gn), n1, p2 and n
 
 The static path is d1 driving a long-channel pair on Y (nfet 0.42 x 1 um, pfet_01v8_hvt 1 x 1 um). Its inverter c1 is shared with the nulling chain.
 
-The drive window runs from the edge of A until the final gate (b1 or b2) is returned past half swing. It must cover Y's swing to 90 % of VDD at the largest table load (0.5 pF) at every corner, and the ``shd_window_rise`` and ``shd_window_fall`` rows hold it. Edges of A must be at least the stated minimum pulse width apart (2.5 ns), which covers the nulling time of both paths and the shortest A pulse that gives a full Y pulse. The ``shd_stage`` bench drives A with high and low times of exactly that width.
+The drive window runs from the edge of A until the final gate (b1 or b2) is returned past half swing. It must cover Y's swing to 90 % of VDD at the largest table load (0.5 pF) at every corner, and the ``shd_window_rise`` and ``shd_window_fall`` rows hold it. Edges of A must be at least the stated minimum pulse width apart (2.5 ns), which covers the nulling time of both paths and the shortest A pulse that gives a full Y pulse. The transition of A must be at most the Liberty's max_transition (1.5 ns). On much slower edges both paths can fire, and Y can change more than once. The ``shd_stage`` bench drives A with high and low times of exactly that width.
 
 Sizing
 ------
