@@ -136,3 +136,31 @@ def test_route_order_puts_first_nets_ahead():
     assert halves.route_order(["A", "Y"], ()) == ["A", "Y"]
     with pytest.raises(ValueError, match="nothing to route: nonet"):
         halves.route_order(["A", "Y"], ("nonet",))
+
+
+def _apart(centres):
+    from types import SimpleNamespace
+
+    from timingstrip import rules
+    from timingstrip.cells.hdr_rcv_x2 import _apart as apart
+
+    names = [f"c{number}" for number in range(len(centres))]
+    layout = SimpleNamespace(rules=rules.load(), half=SimpleNamespace(centre=dict(zip(names, centres))))
+    return apart(layout, names)
+
+
+# licon.1 with li.5 on both sides and li.3 between the pads: 0.17 + 2 x 0.08 + 0.17
+APART = 0.5
+
+
+@pytest.mark.parametrize("centres, expected", [
+    ([0.0, 1.0, 1.3], [0.0, 0.9, 1.4]),        # the left contact has room and both move 0.1
+    ([0.0, 0.4, 0.8], [-0.05, 0.45, 0.95]),    # no room left of the middle one, so the right one moves 0.15
+    ([0.0, 0.5, 1.0], [0.0, 0.5, 1.0]),        # exactly apart, nothing moves
+    ([0.0, 0.495, 1.0], [-0.005, 0.5, 1.0]),   # 5 nm short, each side moves one grid step, the next pair is apart
+    ([7.815, 8.755, 9.24], [7.815, 8.745, 9.25]),  # k, e1 and e2 of hdr_rcv_x2
+])
+def test_gate_contacts_apart(centres, expected):
+    found = _apart(centres)
+    assert found == pytest.approx(expected, abs=1e-9)
+    assert all(right - left >= APART - 1e-9 for left, right in zip(found, found[1:]))

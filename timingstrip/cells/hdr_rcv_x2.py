@@ -92,7 +92,9 @@ def _gates(layout, straps, stubs, single):
 
 def _apart(layout, columns):
     """Centres of the gate contacts of neighbouring columns, left to right, each pair that sits
-    too close moved off its gates by as much as keeps their li1 and poly pads a space apart."""
+    too close moved off its gates by as much as keeps their li1 and poly pads a space apart. Each
+    pair moves both its contacts by the same step, but the left one only as far as the pair to
+    its left allows, and the right one by the rest."""
     rules = layout.rules
     size = rules["licon.1"]
     apart = max(size + 2 * rules["li.5"] + rules["li.3"], size + 2 * rules["licon.8"] + rules["poly.2"])
@@ -100,8 +102,10 @@ def _apart(layout, columns):
     for right in range(1, len(centres)):
         shift = max(0.0, apart - (centres[right] - centres[right - 1])) / 2
         shift = rules.grid * -(-round(shift / rules.grid, 6) // 1)
-        centres[right - 1] = round(centres[right - 1] - shift, 6)
-        centres[right] = round(centres[right] + shift, 6)
+        room = centres[right - 1] - centres[right - 2] - apart if right > 1 else shift
+        left = min(shift, rules.grid * (round(room / rules.grid, 6) // 1))
+        centres[right - 1] = round(centres[right - 1] - left, 6)
+        centres[right] = round(centres[right] + 2 * shift - left, 6)
     return centres
 
 
