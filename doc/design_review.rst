@@ -74,7 +74,7 @@ First reading
      - The HDR tables meet slews and delay signs beyond the plan.
      - medium
      - Slew axes reach the driving cell's slowest slew, and ``specify`` delays come from positive entries.
-     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``), After extraction no entry changes sign: the least is 12 ps (rising, 2.5 ns and 2 fF at tt), and the falling delay grows with the slew, because QD's hvt pull-up charges qd slowly. In the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt, ``arcs`` agrees with every delay and slew of the receiver that it checks within 0.4 ps (378.7 against 378.3 ps, falling at 2.5 ns and 2 fF at ss). On the schematic at tt the rising delay still changes sign inside the table, and the entry nearest zero is cell_rise at 2.5 ns and 25 fF, -0.723 ps with the 20 ps step ceiling against -0.797 ps with a 1 ps one (pytest of 2026-12-21), inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.185 ns rising and 0.073 ns falling at 10 fF.
+     - The characteriser uses the straight ramp and the solver options of signoff's own arc runs. hdr_rcv_x2's slew axis runs to 2.5 ns, past the 0.633 ns slowest transition of shd_buf_x8 in the committed ss Liberty (``tests/test_characterize.py::test_hdr_slews_reach_the_shd_transition_at_ss``). After extraction no entry changes sign: the least is 12 ps (rising, 2.5 ns and 2 fF at tt), and the falling delay grows with the slew, because QD's hvt pull-up charges qd slowly. In the ``signoff run`` of 2026-12-21 on the tree of the commit that makes every pfet of the cell hvt, ``arcs`` agrees with every delay and slew of the receiver that it checks within 0.4 ps (378.7 against 378.3 ps, falling at 2.5 ns and 2 fF at ss). On the schematic at tt the rising delay still changes sign inside the table, and the entry nearest zero is cell_rise at 2.5 ns and 25 fF, -0.723 ps with the 20 ps step ceiling against -0.797 ps with a 1 ps one (pytest of 2026-12-21), inside the 0.5 ps of the rebuilt check (``::test_step_size_at_the_entry_nearest_zero``), and ``::test_entry_nearest_zero_is_inside_the_table`` requires the sign change inside the table. ngspice keeps the sign of a delay whose output crosses first (``::test_delay_measure_keeps_its_sign``). The Verilog writer takes each ``specify`` delay from the smallest slew at the cell's own design load and refuses one that is not positive (``::test_verilog_refuses_a_negative_entry``); hdr_rcv_x2's are 0.185 ns rising and 0.073 ns falling at 10 fF.
    * - 13
      - A node cut by a fault floats to a voltage that the solver chooses.
      - medium
